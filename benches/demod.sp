@@ -1,0 +1,46 @@
+* demod: demodulated transfer curve in both ranges
+.include netlist/pga.spice
+.include netlist/lpf.spice
+.include netlist/kindemod.spice
+.include benches/fixture.spice
+
+.param rng=1 fs=0.005 hold=2.6m lead=0.6m
+.option method=gear reltol=1e-4
+
+vdd vdd 0 {vdd}
+vrange rngs 0 {vdd*rng}
+rrange rngs range 1k
+
+* imbalance steps: -110, -75, -37.5, 0, 37.5, 75, 110 % FS, reversed in range lo
+vd dctl 0 pwl(0 {-1.10*fs*(2*rng-1)}
++ {lead+1*hold} {-1.10*fs*(2*rng-1)} {lead+1*hold+1u} {-0.75*fs*(2*rng-1)}
++ {lead+2*hold} {-0.75*fs*(2*rng-1)} {lead+2*hold+1u} {-0.375*fs*(2*rng-1)}
++ {lead+3*hold} {-0.375*fs*(2*rng-1)} {lead+3*hold+1u} 0
++ {lead+4*hold} 0 {lead+4*hold+1u} {0.375*fs*(2*rng-1)}
++ {lead+5*hold} {0.375*fs*(2*rng-1)} {lead+5*hold+1u} {0.75*fs*(2*rng-1)}
++ {lead+6*hold} {0.75*fs*(2*rng-1)} {lead+6*hold+1u} {1.10*fs*(2*rng-1)})
+
+xfix inp inn carp carn dctl kdfixture
+xdut vdd 0 inp inn carp carn range out ref kindemod
+rload out 0 50k
+cload out 0 20p
+
+.control
+set strict_errorhandling
+optran 1 1 1 0 0 0
+set wr_vecnames
+set wr_singlescale
+save out ref
+
+tran 0.4u 18.8m 0 0.4u
+let reading = v(out) - v(ref)
+wrdata demod_hi.dat reading
+
+alterparam rng=0
+alterparam fs=0.02
+reset
+tran 0.4u 18.8m 0 0.4u
+let reading = v(out) - v(ref)
+wrdata demod_lo.dat reading
+.endc
+.end

@@ -1,0 +1,28 @@
+* noise: input-referred noise at 50 kHz, range hi, carrier and excitation held at their peak
+.include netlist/pga.spice
+.include netlist/lpf.spice
+.include netlist/kindemod.spice
+.include benches/fixture.spice
+
+vdd vdd 0 {vdd}
+vrange rngs 0 {vdd}
+rrange rngs range 1k
+vd dctl 0 0
+
+* held=1: a .noise estimate at the carrier peak, as ngspice has no periodic noise
+xfix bp inn carp carn dctl kdfixture held=1
+vnz inp bp dc 0 ac 1
+xdut vdd 0 inp inn carp carn range out ref kindemod
+rload out 0 50k
+cload out 0 20p
+
+.control
+set strict_errorhandling
+optran 1 1 1 0 0 0
+noise v(xdut.gp, xdut.gn) vnz lin 1 50k 50k
+setplot noise1
+let en_nv = 1e9 * inoise_spectrum
+let gain_peak = onoise_spectrum / inoise_spectrum
+print en_nv gain_peak
+.endc
+.end

@@ -1,0 +1,31 @@
+* offset: balanced-bridge reading, then +FS for scale, range hi
+.include netlist/pga.spice
+.include netlist/lpf.spice
+.include netlist/kindemod.spice
+.include benches/fixture.spice
+
+.param fs=0.005 tstep=1m
+.option method=gear reltol=1e-4
+
+vdd vdd 0 {vdd}
+vrange rngs 0 {vdd}
+rrange rngs range 1k
+vd dctl 0 pwl(0 0 {tstep} 0 {tstep+1u} {fs})
+
+xfix inp inn carp carn dctl kdfixture
+xdut vdd 0 inp inn carp carn range out ref kindemod
+rload out 0 50k
+cload out 0 20p
+
+.control
+set strict_errorhandling
+optran 1 1 1 0 0 0
+set wr_vecnames
+set wr_singlescale
+save out ref
+
+tran 0.4u 3.2m 0 0.4u
+let reading = v(out) - v(ref)
+wrdata offset.dat reading
+.endc
+.end

@@ -1,0 +1,38 @@
+* settle: reading after a 0 to +FS imbalance step, both ranges
+.include netlist/pga.spice
+.include netlist/lpf.spice
+.include netlist/kindemod.spice
+.include benches/fixture.spice
+
+.param rng=1 fs=0.005 tstep=0.5m
+.option method=gear reltol=1e-4
+
+vdd vdd 0 {vdd}
+vrange rngs 0 {vdd*rng}
+rrange rngs range 1k
+vd dctl 0 pwl(0 0 {tstep} 0 {tstep+1u} {fs})
+
+xfix inp inn carp carn dctl kdfixture
+xdut vdd 0 inp inn carp carn range out ref kindemod
+rload out 0 50k
+cload out 0 20p
+
+.control
+set strict_errorhandling
+optran 1 1 1 0 0 0
+set wr_vecnames
+set wr_singlescale
+save out ref
+
+tran 0.4u 4.5m 0 0.4u
+let reading = v(out) - v(ref)
+wrdata settle_hi.dat reading
+
+alterparam rng=0
+alterparam fs=0.02
+reset
+tran 0.4u 4.5m 0 0.4u
+let reading = v(out) - v(ref)
+wrdata settle_lo.dat reading
+.endc
+.end

@@ -1,0 +1,262 @@
+# kdmeas: waveform measurements for the kindemod benches
+
+package require Tcl 8.6
+package provide kdmeas 1.0
+
+namespace eval kdmeas {
+    namespace export read_table column cycle_average cycle_means linfit \
+        nonlinearity_pct last_exit settle_time worst
+}
+
+# ngspice wrdata table (wr_vecnames, wr_singlescale)
+proc kdmeas::read_table {path} {
+    if {![file readable $path]} {
+        error "kdmeas: no table at $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string trim $line] ne ""} {
+            lappend lines $line
+        }
+    }
+    if {[llength $lines] < 2} {
+        error "kdmeas: $path holds no data rows"
+    }
+
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    foreach name $names {
+        if {[string is double -strict $name]} {
+            error "kdmeas: $path has no header of vector names"
+        }
+    }
+    set columns [lmap name $names {list}]
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $names]} {
+            error "kdmeas: $path line $row has [llength $fields] fields, not [llength $names]"
+        }
+        set index 0
+        foreach field $fields {
+            if {![string is double -strict $field]} {
+                error "kdmeas: $path line $row: '$field' is not a number"
+            }
+            lset columns $index end+1 $field
+            incr index
+        }
+    }
+
+    set table [dict create]
+    foreach name $names column $columns {
+        dict set table $name $column
+    }
+    return $table
+}
+
+proc kdmeas::column {table name} {
+    if {![dict exists $table $name]} {
+        error "kdmeas: no column '$name' (have [dict keys $table])"
+    }
+    return [dict get $table $name]
+}
+
+# linear interpolation of a sampled waveform at time t
+proc kdmeas::Interpolate {times values t} {
+    set count [llength $times]
+    set low 0
+    set high [expr {$count - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $t} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+proc kdmeas::CheckWave {times values} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "kdmeas: waveform needs equal time and value lists of two or more samples"
+    }
+    set previous -Inf
+    foreach t $times {
+        if {![string is double -strict $t] || $t < $previous} {
+            error "kdmeas: time axis is not ascending at '$t'"
+        }
+        set previous $t
+    }
+}
+
+# mean over [start, stop], trapezoidal, window edges interpolated
+proc kdmeas::WindowMean {times values start stop} {
+    if {$stop <= $start} {
+        error "kdmeas: empty averaging window"
+    }
+    if {$start < [lindex $times 0] || $stop > [lindex $times end]} {
+        error "kdmeas: window $start to $stop lies outside the waveform"
+    }
+    set area 0.0
+    set t_prev $start
+    set v_prev [Interpolate $times $values $start]
+    foreach t $times v $values {
+        if {$t <= $start} {
+            continue
+        }
+        if {$t >= $stop} {
+            break
+        }
+        set area [expr {$area + 0.5 * ($v + $v_prev) * ($t - $t_prev)}]
+        set t_prev $t
+        set v_prev $v
+    }
+    set v_stop [Interpolate $times $values $stop]
+    set area [expr {$area + 0.5 * ($v_stop + $v_prev) * ($stop - $t_prev)}]
+    return [expr {$area / ($stop - $start)}]
+}
+
+# mean of the last cycles whole periods before t_end
+proc kdmeas::cycle_average {times values t_end period cycles} {
+    CheckWave $times $values
+    if {$period <= 0 || $cycles < 1} {
+        error "kdmeas: period and cycle count must be positive"
+    }
+    return [WindowMean $times $values [expr {$t_end - $cycles * $period}] $t_end]
+}
+
+# one mean per whole period from t_start on: {period_end mean ...}
+proc kdmeas::cycle_means {times values t_start period} {
+    CheckWave $times $values
+    if {$period <= 0} {
+        error "kdmeas: period must be positive"
+    }
+    set result {}
+    set t_last [lindex $times end]
+    for {set k 1} {$t_start + $k * $period <= $t_last * (1 + 1e-12)} {incr k} {
+        set stop [expr {min($t_start + $k * $period, $t_last)}]
+        set start [expr {$stop - $period}]
+        lappend result $stop [WindowMean $times $values $start $stop]
+    }
+    if {![llength $result]} {
+        error "kdmeas: waveform shorter than one period"
+    }
+    return $result
+}
+
+# least-squares line: dict slope, intercept, residuals
+proc kdmeas::linfit {xs ys} {
+    set count [llength $xs]
+    if {$count < 2 || $count != [llength $ys]} {
+        error "kdmeas: a fit needs two or more points in equal lists"
+    }
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach x $xs y $ys {
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set denominator [expr {$count * $sxx - $sx * $sx}]
+    if {$denominator == 0} {
+        error "kdmeas: all x values are equal"
+    }
+    set slope [expr {($count * $sxy - $sx * $sy) / $denominator}]
+    set intercept [expr {($sy - $slope * $sx) / $count}]
+    set residuals [lmap x $xs y $ys {expr {$y - ($slope * $x + $intercept)}}]
+    return [dict create slope $slope intercept $intercept residuals $residuals]
+}
+
+# largest fit residual over slope times full scale, in percent
+proc kdmeas::nonlinearity_pct {xs ys full_scale} {
+    set fit [linfit $xs $ys]
+    set slope [dict get $fit slope]
+    if {$slope == 0} {
+        error "kdmeas: zero slope, no full-scale output"
+    }
+    set largest 0.0
+    foreach residual [dict get $fit residuals] {
+        set largest [expr {max($largest, abs($residual))}]
+    }
+    return [expr {100.0 * $largest / abs($slope * $full_scale)}]
+}
+
+# time of the last exit from [low, high]: the interpolated crossing after
+# the last sample outside; the first time if no sample is outside
+proc kdmeas::last_exit {times values low high} {
+    CheckWave $times $values
+    if {$low > $high} {
+        error "kdmeas: band $low to $high is empty"
+    }
+    set last_outside -1
+    set index 0
+    foreach v $values {
+        if {$v < $low || $v > $high} {
+            set last_outside $index
+        }
+        incr index
+    }
+    if {$last_outside < 0} {
+        return [lindex $times 0]
+    }
+    if {$last_outside == [llength $values] - 1} {
+        error "kdmeas: waveform ends outside the band $low to $high"
+    }
+    set t0 [lindex $times $last_outside]
+    set t1 [lindex $times $last_outside+1]
+    set v0 [lindex $values $last_outside]
+    set v1 [lindex $values $last_outside+1]
+    set edge [expr {$v0 > $high ? $high : $low}]
+    return [expr {$t0 + ($t1 - $t0) * ($edge - $v0) / ($v1 - $v0)}]
+}
+
+# settling after t_step to within a relative band of the final value
+proc kdmeas::settle_time {times values t_step final band} {
+    set half [expr {abs($final) * $band}]
+    if {$half == 0} {
+        error "kdmeas: final value is zero, no relative band"
+    }
+    set kept_times {}
+    set kept_values {}
+    foreach t $times v $values {
+        if {$t >= $t_step} {
+            lappend kept_times $t
+            lappend kept_values $v
+        }
+    }
+    if {[llength $kept_times] < 2} {
+        error "kdmeas: no samples after the step at $t_step"
+    }
+    set exit [last_exit $kept_times $kept_values \
+        [expr {$final - $half}] [expr {$final + $half}]]
+    return [expr {max(0.0, $exit - $t_step)}]
+}
+
+# the largest of a list
+proc kdmeas::worst {values} {
+    if {![llength $values]} {
+        error "kdmeas: nothing to choose from"
+    }
+    set result [lindex $values 0]
+    foreach v $values {
+        if {![string is double -strict $v]} {
+            error "kdmeas: '$v' is not a number"
+        }
+        if {$v > $result} {
+            set result $v
+        }
+    }
+    return $result
+}

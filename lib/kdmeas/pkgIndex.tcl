@@ -1,0 +1,1 @@
+package ifneeded kdmeas 1.0 [list source [file join $dir kdmeas.tcl]]

@@ -1,0 +1,15 @@
+* kindemod
+.subckt kindemod VDD VSS INP INN CARP CARN RANGE OUT REF
+xbias VDD VSS NB PB bias
+xpga VDD VSS INP INN RANGE AOP AON NB PB pga
+
+* crossed into the core: the PGA inverts, so +FS reads positive
+xcore VDD VSS AON AOP CARP CARN GP GN NB PB core
+xlpf VDD VSS GP GN OUT REF NB PB lpf
+
+* PGA to core and core to filter, about 300 um of Metal2 each
+xwap AOP VSS cparasitic c=40f
+xwan AON VSS cparasitic c=40f
+xwgp GP VSS cparasitic c=40f
+xwgn GN VSS cparasitic c=40f
+.ends kindemod

@@ -1,0 +1,148 @@
+package require tcltest 2.5
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require kdmeas
+
+# sampled waveforms
+proc wave {body count stop} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= $count} {incr i} {
+        set t [expr {$stop * $i / double($count)}]
+        lappend times $t
+        lappend values [apply [list t $body] $t]
+    }
+    return [list $times $values]
+}
+
+proc near {a b tolerance} {
+    expr {abs($a - $b) <= $tolerance}
+}
+
+set cases [file join $root tests cases]
+
+test read_table-1 {header and columns} -body {
+    set table [kdmeas::read_table [file join $cases table_good.dat]]
+    list [dict keys $table] [kdmeas::column $table v(out)]
+} -result {{time v(out) v(ref)} {1.5 1.25 1.0}}
+
+test read_table-2 {missing file fails} -body {
+    kdmeas::read_table [file join $cases no_such_table.dat]
+} -returnCodes error -match glob -result {kdmeas: no table at *}
+
+test read_table-3 {garbled number fails} -body {
+    kdmeas::read_table [file join $cases table_garbled.dat]
+} -returnCodes error -match glob -result {*is not a number}
+
+test read_table-4 {ragged row fails} -body {
+    kdmeas::read_table [file join $cases table_ragged.dat]
+} -returnCodes error -match glob -result {*fields, not 3}
+
+test read_table-5 {no header fails} -body {
+    kdmeas::read_table [file join $cases table_noheader.dat]
+} -returnCodes error -match glob -result {*no header*}
+
+test read_table-6 {unknown column fails} -body {
+    kdmeas::column [kdmeas::read_table [file join $cases table_good.dat]] v(gp)
+} -returnCodes error -match glob -result {kdmeas: no column*}
+
+test cycle_average-1 {offset sine averages to its offset} -body {
+    lassign [wave {expr {0.3 + sin(2 * acos(-1) * 5e4 * $t)}} 20000 1e-3] times values
+    near [kdmeas::cycle_average $times $values 1e-3 2e-5 10] 0.3 1e-6
+} -result 1
+
+test cycle_average-2 {squared sine averages to half its peak} -body {
+    lassign [wave {expr {2.0 * sin(2 * acos(-1) * 5e4 * $t) ** 2}} 20000 1e-3] times values
+    near [kdmeas::cycle_average $times $values 1e-3 2e-5 10] 1.0 1e-4
+} -result 1
+
+test cycle_average-3 {window before the first sample fails} -body {
+    lassign [wave {expr {$t}} 100 1e-4] times values
+    kdmeas::cycle_average $times $values 1e-4 2e-5 10
+} -returnCodes error -match glob -result {*outside the waveform}
+
+test cycle_average-4 {unequal lists fail} -body {
+    kdmeas::cycle_average {0 1 2} {0 1} 2 1 1
+} -returnCodes error -match glob -result {*equal time and value lists*}
+
+test cycle_means-1 {per-period means follow a ramp} -body {
+    lassign [wave {expr {$t + 0.5 * sin(2 * acos(-1) * $t)}} 4000 4.0] times values
+    set means [kdmeas::cycle_means $times $values 0 1.0]
+    lmap {stop mean} $means {format %.4f $mean}
+} -result {0.5000 1.5000 2.5000 3.5000}
+
+test linfit-1 {exact line} -body {
+    set fit [kdmeas::linfit {-2 -1 0 1 2} {-5 -3 -1 1 3}]
+    list [dict get $fit slope] [dict get $fit intercept]
+} -result {2.0 -1.0}
+
+test linfit-2 {equal x values fail} -body {
+    kdmeas::linfit {1 1 1} {1 2 3}
+} -returnCodes error -match glob -result {*all x values are equal}
+
+test nonlinearity-1 {bump at zero: 0.8 of the bump over slope times FS} -body {
+    near [kdmeas::nonlinearity_pct {-0.75 -0.375 0 0.375 0.75} \
+        {-0.75 -0.375 0.01 0.375 0.75} 1.0] 0.8 1e-9
+} -result 1
+
+test nonlinearity-2 {sign of the slope does not matter} -body {
+    near [kdmeas::nonlinearity_pct {-0.75 -0.375 0 0.375 0.75} \
+        {0.75 0.375 0.01 -0.375 -0.75} 1.0] 0.8 1e-9
+} -result 1
+
+test nonlinearity-3 {full scale scales the figure} -body {
+    near [kdmeas::nonlinearity_pct {-0.75 -0.375 0 0.375 0.75} \
+        {-0.75 -0.375 0.01 0.375 0.75} 2.0] 0.4 1e-9
+} -result 1
+
+test nonlinearity-4 {a flat line fails} -body {
+    kdmeas::nonlinearity_pct {-1 0 1} {0.2 0.2 0.2} 1.0
+} -returnCodes error -match glob -result {*zero slope*}
+
+test last_exit-1 {undershoot leaves through the low edge} -body {
+    kdmeas::last_exit {0 1 2 3 4 5} {0 0.5 1.2 0.98 1.0 1.0} 0.99 1.01
+} -result 3.5
+
+test last_exit-2 {overshoot leaves through the high edge} -body {
+    kdmeas::last_exit {0 1 2 3 4 5} {2 1.5 0.8 1.02 1.0 1.0} 0.99 1.01
+} -result 3.5
+
+test last_exit-3 {ending outside the band fails} -body {
+    kdmeas::last_exit {0 1 2} {0 0.5 0.9} 0.99 1.01
+} -returnCodes error -match glob -result {*ends outside the band*}
+
+test last_exit-4 {never outside gives the first time} -body {
+    kdmeas::last_exit {2 3 4} {1 1 1} 0.99 1.01
+} -result 2
+
+test settle_time-1 {first-order step settles to 1% in 4.6 tau} -body {
+    lassign [wave {expr {$t < 1e-4 ? 0.0 : 1 - exp(-($t - 1e-4) / 2e-4)}} 20000 2e-3] times values
+    set settle [kdmeas::settle_time $times $values 1e-4 [lindex $values end] 0.01]
+    near $settle [expr {2e-4 * log(100)}] 2e-6
+} -result 1
+
+test settle_time-2 {falling step settles alike} -body {
+    lassign [wave {expr {$t < 1e-4 ? 1.0 : exp(-($t - 1e-4) / 2e-4) - 1}} 20000 2e-3] times values
+    set settle [kdmeas::settle_time $times $values 1e-4 [lindex $values end] 0.01]
+    near $settle [expr {2e-4 * log(100)}] 2e-6
+} -result 1
+
+test settle_time-3 {zero final value fails} -body {
+    kdmeas::settle_time {0 1 2} {1 0 0} 0 0 0.01
+} -returnCodes error -match glob -result {*final value is zero*}
+
+test worst-1 {largest in either order} -body {
+    list [kdmeas::worst {3.5 1.25}] [kdmeas::worst {1.25 3.5}] [kdmeas::worst {-5 -1}]
+} -result {3.5 3.5 -1}
+
+test worst-2 {a word in the list fails} -body {
+    kdmeas::worst {1.0 nan? 2.0}
+} -returnCodes error -match glob -result {*is not a number}
+
+test worst-3 {empty list fails} -body {
+    kdmeas::worst {}
+} -returnCodes error -match glob -result {*nothing to choose*}
+
+cleanupTests
