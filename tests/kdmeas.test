@@ -145,4 +145,56 @@ test worst-3 {empty list fails} -body {
     kdmeas::worst {}
 } -returnCodes error -match glob -result {*nothing to choose*}
 
+test least-1 {smallest in either order} -body {
+    list [kdmeas::least {3.5 1.25}] [kdmeas::least {1.25 3.5}] [kdmeas::least {-5 -1}]
+} -result {1.25 1.25 -5}
+
+# two-pole loop gain, 40 points a decade
+proc two_pole {a0 p1 p2} {
+    set freqs {}; set mags {}; set phases {}
+    for {set k 0} {$k <= 320} {incr k} {
+        set f [expr {10.0 ** ($k / 40.0)}]
+        lappend freqs $f
+        lappend mags [expr {$a0 / sqrt((1 + ($f / $p1) ** 2) * (1 + ($f / $p2) ** 2))}]
+        lappend phases [expr {-(atan($f / $p1) + atan($f / $p2)) * 180 / acos(-1)}]
+    }
+    return [list $freqs $mags $phases]
+}
+
+test phase_margin-1 {two poles, unity at 786 Hz, 51.8 deg} -body {
+    lassign [kdmeas::phase_margin {*}[two_pole 1000 1 1000]] crossing margin
+    list [near $crossing 786.2 3] [near $margin 51.83 0.3]
+} -result {1 1}
+
+test phase_margin-2 {one pole: about 90 deg} -body {
+    lassign [kdmeas::phase_margin {*}[two_pole 1000 1 1e12]] crossing margin
+    list [near $crossing 1000 5] [near $margin 90.06 0.1]
+} -result {1 1}
+
+test phase_margin-3 {a phase that starts near 180 deg is taken 360 deg lower} -body {
+    lassign [two_pole 1000 1 1000] freqs mags phases
+    set phases [lmap p $phases {expr {$p + 360}}]
+    near [lindex [kdmeas::phase_margin $freqs $mags $phases] 1] 51.83 0.3
+} -result 1
+
+test phase_margin-4 {no crossing fails} -body {
+    kdmeas::phase_margin {1 10 100} {100 50 20} {0 -10 -20}
+} -returnCodes error -match glob -result {*never falls through unity}
+
+test phase_margin-5 {a gain below unity from the start fails} -body {
+    kdmeas::phase_margin {1 10 100} {0.5 0.2 0.1} {0 -10 -20}
+} -returnCodes error -match glob -result {*below unity at the lowest*}
+
+test phase_margin-6 {the first fall through unity counts, not a later one} -body {
+    kdmeas::phase_margin {1 10 100 1000} {2 0.5 2 0.5} {-10 -20 -30 -170}
+} -result {3.1622776601683795 165.0}
+
+test phase_margin-7 {a margin above 180 deg fails} -body {
+    kdmeas::phase_margin {1 10} {2 0.5} {30 40}
+} -returnCodes error -match glob -result {*outside -180 to 180}
+
+test phase_margin-8 {garbled sample fails} -body {
+    kdmeas::phase_margin {1 10} {2 x} {0 -10}
+} -returnCodes error -match glob -result {*not usable}
+
 cleanupTests

@@ -131,4 +131,128 @@ test offset-4 {garbled table fails} -body {
     lindex [run_post offset.tcl $dir] 0
 } -result 1
 
+# a table of named columns, one row per sample time
+proc write_columns {path names times body} {
+    set channel [open $path w]
+    puts $channel " time [join $names { }]"
+    foreach t $times {
+        puts $channel " [format %.9e $t] [join [lmap v [apply [list t $body] $t] {format %.9e $v}] { }]"
+    }
+    close $channel
+}
+
+proc span {start stop step} {
+    set result {}
+    set count [expr {int(round(($stop - $start) / $step))}]
+    for {set i 0} {$i <= $count} {incr i} {
+        lappend result [expr {$start + $i * $step}]
+    }
+    return $result
+}
+
+# start-up: bias 10 uA approaching with tau 2 us after the ramp (5.99 us to 5%),
+# or a start-up branch that lets go 10 us after the ramp
+proc startup_tables {dir fast_kind slow_kind} {
+    foreach ramp {1e-6 1e-3} kind [list $fast_kind $slow_kind] {
+        set times [span 0 [expr {$ramp + 60e-6}] [expr {$ramp / 5000 + 20e-9}]]
+        if {$kind eq "slow_bias"} {
+            set body "list \[expr {\$t < $ramp ? 0.0 : 1e-5 * (1 - exp(-(\$t - $ramp) / 2e-6))}\] 1e-7 \[expr {\$t < 0.5e-3 ? 1.5e-3 : 1e-3}\] 1e-5"
+        } elseif {$kind eq "late_branch"} {
+            set body "list 1e-5 \[expr {\$t < $ramp + 10e-6 ? 5e-6 : 1e-7}\] \[expr {\$t < 0.5e-3 ? 1.5e-3 : 1e-3}\] 1e-5"
+        } else {
+            set body "list 0.0 1e-7 1e-3 1e-5"
+        }
+        write_columns [file join $dir startup_$ramp] {ib istart idd ib_op} $times $body
+    }
+}
+
+test startup-1 {slow bias on the fast ramp, late branch on the slow ramp} -body {
+    set dir [makeDirectory startup_a]
+    startup_tables $dir slow_bias late_branch
+    lassign [run_post startup.tcl $dir] status figures
+    list $status [near [dict get $figures t_fast_us] [expr {2 * log(20)}] 0.05] \
+        [near [dict get $figures t_slow_us] 10.0 0.3] [near [dict get $figures t_us] 10.0 0.3] \
+        [near [dict get $figures ipeak_ratio] 1.5 0.001]
+} -result {0 1 1 1 1}
+
+test startup-2 {the same ramps swapped: the worse is still taken} -body {
+    set dir [makeDirectory startup_b]
+    startup_tables $dir late_branch slow_bias
+    lassign [run_post startup.tcl $dir] status figures
+    list $status [near [dict get $figures t_fast_us] 10.0 0.3] \
+        [near [dict get $figures t_slow_us] [expr {2 * log(20)}] 0.3] [near [dict get $figures t_us] 10.0 0.3]
+} -result {0 1 1 1}
+
+test startup-3 {a bias that never starts fails} -body {
+    set dir [makeDirectory startup_dead]
+    startup_tables $dir dead dead
+    lindex [run_post startup.tcl $dir] 0
+} -result 1
+
+# coretran: 0.25 V/V with a 1 mV bump at zero over a 2fc ripple
+test coretran-1 {known gain and nonlinearity} -body {
+    set dir [makeDirectory coretran_run]
+    foreach fraction {-0.75 -0.375 0 0.375 0.75} {
+        set level [expr {0.25 * $fraction * 0.2 + ($fraction == 0 ? 1e-3 : 0.0)}]
+        write_columns [file join $dir coretran_$fraction] {output} [span 0 100e-6 20e-9] \
+            "list \[expr {$level + 0.02 * sin(2 * \$::pi * 1e5 * \$t)}\]"
+    }
+    lassign [run_post coretran.tcl $dir] status figures
+    list $status [near [dict get $figures core_gain] 0.25 1e-4] \
+        [near [dict get $figures core_nl_pct] [expr {100 * 0.8e-3 / 0.05}] 0.01] \
+        [near [dict get $figures core_offset_v] 1e-3 1e-5]
+} -result {0 1 1 1}
+
+test coretran-2 {a missing step fails} -body {
+    set dir [makeDirectory coretran_missing]
+    lindex [run_post coretran.tcl $dir] 0
+} -result 1
+
+# stab: two-pole loops, 40 points a decade
+proc loop_table {path a0 p1 p2} {
+    set channel [open $path w]
+    puts $channel " frequency loop_mag loop_phase"
+    for {set k 0} {$k <= 360} {incr k} {
+        set f [expr {10.0 ** ($k / 40.0)}]
+        set mag [expr {$a0 / sqrt((1 + ($f / $p1) ** 2) * (1 + ($f / $p2) ** 2))}]
+        set phase [expr {-(atan($f / $p1) + atan($f / $p2)) * 180 / $::pi}]
+        puts $channel " $f $mag $phase"
+    }
+    close $channel
+}
+
+# 51.8 deg where the second pole sits at the single-pole crossing, about 76 deg at 4x
+proc stab_tables {dir cm_one cm_zero} {
+    loop_table [file join $dir stab_dm_1] 1000 1 1000
+    loop_table [file join $dir stab_dm_0] 1000 1 4000
+    loop_table [file join $dir stab_cm_1] 1000 1 $cm_one
+    loop_table [file join $dir stab_cm_0] 1000 1 $cm_zero
+    loop_table [file join $dir stab_amp_1] 1e5 100 1e9
+    loop_table [file join $dir stab_amp_0] 1e4 100 1e9
+    loop_table [file join $dir stab_lpf] 1000 1 2000
+}
+
+test stab-1 {margins, A0 and GBW of known loops, the worse CM range taken} -body {
+    set dir [makeDirectory stab_a]
+    stab_tables $dir 1000 4000
+    lassign [run_post stab.tcl $dir] status figures
+    list $status [near [dict get $figures pm_hi_deg] 51.83 0.3] \
+        [near [dict get $figures pm_lo_deg] 76.3 0.5] [near [dict get $figures pm_cm_deg] 51.83 0.3] \
+        [near [dict get $figures a0_db] 80.0 0.01] [near [dict get $figures gbw_mhz] 1.0 0.02]
+} -result {0 1 1 1 1 1}
+
+test stab-2 {CM ranges swapped} -body {
+    set dir [makeDirectory stab_b]
+    stab_tables $dir 4000 1000
+    lassign [run_post stab.tcl $dir] status figures
+    list $status [near [dict get $figures pm_cm_deg] 51.83 0.3]
+} -result {0 1}
+
+test stab-3 {a loop that never crosses unity fails} -body {
+    set dir [makeDirectory stab_c]
+    stab_tables $dir 1000 1000
+    loop_table [file join $dir stab_lpf] 1e-3 1 2000
+    lindex [run_post stab.tcl $dir] 0
+} -result 1
+
 cleanupTests

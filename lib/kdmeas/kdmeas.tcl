@@ -5,7 +5,7 @@ package provide kdmeas 1.0
 
 namespace eval kdmeas {
     namespace export read_table column cycle_average cycle_means linfit \
-        nonlinearity_pct last_exit settle_time worst
+        nonlinearity_pct last_exit settle_time worst least phase_margin
 }
 
 # ngspice wrdata table (wr_vecnames, wr_singlescale)
@@ -246,6 +246,15 @@ proc kdmeas::settle_time {times values t_step final band} {
 
 # the largest of a list
 proc kdmeas::worst {values} {
+    return [Pick $values 1]
+}
+
+# the smallest of a list
+proc kdmeas::least {values} {
+    return [Pick $values -1]
+}
+
+proc kdmeas::Pick {values direction} {
     if {![llength $values]} {
         error "kdmeas: nothing to choose from"
     }
@@ -254,9 +263,46 @@ proc kdmeas::worst {values} {
         if {![string is double -strict $v]} {
             error "kdmeas: '$v' is not a number"
         }
-        if {$v > $result} {
+        if {$direction * ($v - $result) > 0} {
             set result $v
         }
     }
     return $result
+}
+
+# unity crossing of a loop gain, |T| falling through 1, interpolated on log
+# frequency: {frequency margin_deg}. The phase is taken as given (continuous),
+# shifted by 360 deg where it starts above 90 deg.
+proc kdmeas::phase_margin {freqs mags phases} {
+    set count [llength $freqs]
+    if {$count < 2 || [llength $mags] != $count || [llength $phases] != $count} {
+        error "kdmeas: loop gain needs equal frequency, magnitude and phase lists"
+    }
+    foreach f $freqs m $mags p $phases {
+        if {![string is double -strict $f] || ![string is double -strict $m] || ![string is double -strict $p] || $f <= 0 || $m <= 0} {
+            error "kdmeas: loop gain sample '$f $m $p' is not usable"
+        }
+    }
+    if {[lindex $mags 0] <= 1} {
+        error "kdmeas: loop gain is below unity at the lowest frequency"
+    }
+    set shift [expr {[lindex $phases 0] > 90 ? -360.0 : 0.0}]
+    for {set k 0} {$k < $count - 1} {incr k} {
+        set m0 [lindex $mags $k]
+        set m1 [lindex $mags $k+1]
+        if {$m0 >= 1 && $m1 < 1} {
+            set x [expr {log($m0) / (log($m0) - log($m1))}]
+            set f0 [lindex $freqs $k]
+            set f1 [lindex $freqs $k+1]
+            set p0 [lindex $phases $k]
+            set p1 [lindex $phases $k+1]
+            set crossing [expr {$f0 * ($f1 / $f0) ** $x}]
+            set margin [expr {180.0 + $shift + $p0 + $x * ($p1 - $p0)}]
+            if {$margin > 180 || $margin < -180} {
+                error "kdmeas: phase at the crossing gives a margin of $margin deg, outside -180 to 180"
+            }
+            return [list $crossing $margin]
+        }
+    }
+    error "kdmeas: loop gain never falls through unity"
 }

@@ -1,0 +1,45 @@
+* coretran: core transfer with the full carrier
+.param fc=50k fs=0.2 frac=0
+.option method=gear reltol=1e-4
+
+vdd vdd 0 {vdd}
+
+xbias vdd 0 nb pb bias
+
+* The X input is the bridge signal as the PGA delivers it, a sine in phase with the
+* carrier whose amplitude is stepped. A DC level at X would average to zero against it.
+vap aps 0 dc 1.2 sin(1.2 {frac*fs/2} {fc})
+van ans 0 dc 1.2 sin(1.2 {-frac*fs/2} {fc})
+rap aps aop 1k
+ran ans aon 1k
+
+* carrier, 1.0 V peak differential through 1 kohm a pin
+vcp cps 0 dc 1.2 sin(1.2 0.5 {fc})
+vcn cns 0 dc 1.2 sin(1.2 -0.5 {fc})
+rcp cps carp 1k
+rcn cns carn 1k
+
+xdut vdd 0 aop aon carp carn gp gn nb pb core
+
+* filter input resistors to the virtual ground
+vvg vg 0 0.6
+xrgp gp vg 0 rhigh w=1u l=147u b=0
+xrgn gn vg 0 rhigh w=1u l=147u b=0
+
+.control
+set strict_errorhandling
+optran 1 1 1 0 0 0
+set wr_vecnames
+set wr_singlescale
+save gp gn
+
+* one run per step; the post script averages the last four carrier cycles
+foreach fraction -0.75 -0.375 0 0.375 0.75
+  alterparam frac = $fraction
+  reset
+  tran 20n 100u 0 20n
+  let output = v(gp) - v(gn)
+  wrdata coretran_$fraction output
+end
+.endc
+.end

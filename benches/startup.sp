@@ -1,0 +1,68 @@
+* startup: bias start-up of the whole channel on fast and slow supply ramps
+.include netlist/pga.spice
+.include netlist/lpf.spice
+.include netlist/kindemod.spice
+.include benches/fixture.spice
+
+.param tramp=1u
+.option method=gear reltol=1e-4
+
+* supply ramp from 0 through 1 ohm, RANGE tied high and ramping with it
+vsup vs 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+rsup vs vdd 1
+vrange rngs 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+rrange rngs range 1k
+vd dctl 0 0
+
+xfix inp inn carp carn dctl kdfixture
+xdut vdd 0 inp inn carp carn range out ref kindemod
+rload out 0 50k
+cload out 0 20p
+
+.control
+set strict_errorhandling
+optran 1 1 1 0 0 0
+set bias = xdut.xbias
+set failed = 0
+
+* conducting state at this corner, from the operating point
+op
+let ib = @n.{$bias}.xm1.nsg13_hv_nmos[ids]
+set ibop = "$&ib"
+let ib_ua = ib*1e6
+print ib_ua
+
+* the bias runs at 10.2 uA at tt, and outside half to twice that it has not started
+if ib < 5.1e-6
+  echo "error: operating point at $ibop A is not the conducting state"
+  set failed = 1
+end
+if ib > 20.4e-6
+  echo "error: operating point at $ibop A is out of the bias window"
+  set failed = 1
+end
+if $failed = 1
+  quit 1
+end
+
+* fast and slow ramps, each followed by 60 us at full supply; the post script
+* finds the last exit from the band around this corner's conducting state
+set wr_vecnames
+set wr_singlescale
+foreach ramp 1e-6 1e-3
+  alterparam tramp = $ramp
+  reset
+  save @n.{$bias}.xm1.nsg13_hv_nmos[ids] @n.{$bias}.xms2a.nsg13_hv_pmos[ids] @n.{$bias}.xms1.nsg13_hv_nmos[ids] vsup#branch
+  let tstop = $ramp + 60e-6
+  let tmax = $ramp/5000 + 20e-9
+  tran 10n $&tstop 0 $&tmax
+
+  * bias current, start-up branch, supply current, conducting-state value
+  let ib = @n.{$bias}.xm1.nsg13_hv_nmos[ids]
+  let istart = abs(@n.{$bias}.xms2a.nsg13_hv_pmos[ids]) + abs(@n.{$bias}.xms1.nsg13_hv_nmos[ids])
+  let idd = -vsup#branch
+  let ib_op = ib*0 + $ibop
+  wrdata startup_$ramp ib istart idd ib_op
+end
+.endc
+.end

@@ -1,0 +1,117 @@
+Design failures
+===============
+
+Each entry is a failure met while the first transistor-level channel was built
+and simulated, with its cause and the fix that went in. The figures quoted were
+read from block benches or from ``signoff sim`` runs of the channel benches at
+the corner named.
+
+Amplifier (fdamp, pganet)
+-------------------------
+
+GBW short at tt
+   A small input pair with 4 pF Miller capacitors gave 29 MHz at tt, too little
+   margin for the 25 MHz needed at the worst corner. The pair was enlarged and
+   the Miller capacitors cut to 3.3 pF (43 MHz at ss_hot).
+
+A0 of 77 dB at ff_hot in range lo
+   The NMOS cascode was in triode, its 1.31 V gate fighting a 0.66 V first-stage
+   node. A 120 um cascode biased from a 2u/3u diode holds the loads about 0.35 V
+   above VSS, and A0 is 88.5 dB or more at every corner.
+
+Amplifier noise of 17 nV/rtHz at 125 C
+   Most of it was 1/f noise of the L = 2 um loads copied from NB. The loads are
+   now 8 um long on a local diode, the CMFB share is 4 um long and the pair is
+   800 um wide on a 200 uA tail: 8.8 nV/rtHz referred to the amplifier input at
+   ss_hot.
+
+CM margin of 59 deg
+   A 20 uA CMFB share at L = 4 um left a slow pole at the error amplifier's diode.
+   A 1:1 mirror into the loads restored 72 deg or more.
+
+Output common mode 26 mV low
+   The fixed loads took 89 of 90 uA, which unbalanced the error pair. The load
+   width was trimmed to 145.6 um, leaving about 5 mV.
+
+Range-lo margin of 67 deg at ss_cold
+   The gate capacitance of the 800 um pair made a pole at the summing node.
+   3.3 pF of Miller capacitance instead of 2.5 pF restored 74 deg.
+
+CM return ratio starting near -180 deg
+   With the CMFB loop cut at CMS and CMI, the outer common-mode path through the
+   feedback string is regenerative, so the return ratio starts near -180 deg. The
+   phase is followed continuously from the lowest frequency, and a margin outside
+   -180 to 180 deg fails the bench.
+
+Bias and low-pass filter (bias, lpfamp, lpfnet)
+-----------------------------------------------
+
+Start-up branch drawing 3.8 uA
+   One 0.4u/10u PMOS pull-up drew 3.8 uA at tt and 6.1 uA at ff_cold. Ten in
+   series draw 0.62 uA at worst.
+
+Bias current of 17.6 uA
+   The first rppd was 77 um long, and the current goes as 1/R squared. At 108 um
+   the branch carries 10.2 uA at tt.
+
+Filter gain of 16.54, drifting over corners
+   The filter amplifier's DC gain collapsed when hot, and unequal resistor pieces
+   hid it. With the amplifier mended (the next two entries) and the pieces
+   recalibrated, the gain is 15.96 at every corner.
+
+Systematic offset of -40 mV at OUT at ff_hot
+   A wide output device put the first-stage output 0.37 V below the mirror side.
+   Narrowing it (16u/1u) fixed tt, and the entry below fixed the hot corners.
+
+Filter amplifier pair in triode when hot
+   With its wells on the tail, the pair's source sat only 0.1 V above the 1.2 V
+   mirror at 0.6 V of common mode, so the loop gain fell to 17 dB at ff_hot. The
+   wells now go to VDD, and body effect lifts the tail by about 0.2 V.
+
+Filter amplifier GBW of 2.1 MHz hot
+   An 11 pF Miller capacitor was too large. 5.0 pF with 13 kohm of rppd gives
+   2.7 MHz or more with 62 deg or more.
+
+Filter amplifier offset of 0.45 to 0.51 mV sigma
+   12 seeds with resistor mismatch exceeded the 0.4 mV aim. A 200u/10u pair and
+   2 um wide input resistors bring the amplifier alone to 0.37 mV (20 seeds).
+
+Core (atten, lshift, gilbert)
+-----------------------------
+
+Attenuator gains low under PSP
+   The square-law W ratios gave m = 0.371 and 0.114. The ratios were raised to
+   2.05 (X) and 0.45 (Y) for 0.4 and 0.14.
+
+Carrier steering at ss_cold
+   With the tail pair at W/L 90, Vy/(2 Vovt) reached 0.48 at ss_cold. At W/L 60
+   it is 0.29.
+
+Demodulated output 20% low
+   The 4.2% relation of the plan holds for peak values, and the cycle mean of an
+   in-phase product is half of it, so the output at FS was 37 mV. The quad is now
+   W/L 60 (300u/5u, 1500 um2 a device) for 45.6 mV.
+
+X-to-Y gap partly on the X follower's overdrive
+   No NMOS follower drop was found that rests on threshold alone, so X moves from
+   0.81 V (ss_hot) to 1.44 V (ff_cold). The tail device keeps at least 0.27 V of
+   margin over Vdsat at every corner, and the gap stays open, but it is not the
+   overdrive-free gap that was planned.
+
+Level-shifter gain of 0.81 to 0.84
+   Body effect of the NMOS followers, whose bodies sit on VSS, lowers the gain
+   from the planned 0.87. It is left as it is, and the quad size absorbs it.
+
+Testbenches
+-----------
+
+Core transfer bench with a DC X input
+   A DC level at X averages to zero against the carrier, so the bench drives X
+   with a sine in phase with the carrier and steps its amplitude.
+
+ngspice control-language traps
+   ``compose`` read ``-0.75 -0.375`` as one sum, ``ln`` cannot be a parameter name
+   (it is the log function), vectors made after ``reset`` vanish with their plot,
+   and a word such as ``name_$range.dat`` is read as the variable ``range.dat``.
+   The measurements moved to Tcl post scripts, and ``wrdata`` files carry no
+   extension.
