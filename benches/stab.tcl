@@ -15,7 +15,7 @@ foreach range {1 0} {
     set a0($range) [expr {20 * log10([lindex $mags 0])}]
     set gbw($range) [expr {1e-6 * [lindex [kdmeas::phase_margin $freqs $mags $phases] 0]}]
 }
-set lpf [lindex [kdmeas::phase_margin {*}[loop_file stab_lpf]] 1]
+lassign [kdmeas::phase_margin {*}[loop_file stab_lpf]] lpf_crossing lpf
 
 puts [format "pm_hi_deg = %.2f" $dm(1)]
 puts [format "pm_lo_deg = %.2f" $dm(0)]
@@ -23,3 +23,5 @@ puts [format "pm_cm_deg = %.2f" [kdmeas::least [list $cm(1) $cm(0)]]]
 puts [format "pm_lpf_deg = %.2f" $lpf]
 puts [format "a0_db = %.2f" [kdmeas::least [list $a0(1) $a0(0)]]]
 puts [format "gbw_mhz = %.2f" [kdmeas::least [list $gbw(1) $gbw(0)]]]
+# near the filter amplifier's GBW: the feedback factor is near 1 above the pole
+puts [format "lpf_crossing_mhz = %.4g" [expr {1e-6 * $lpf_crossing}]]

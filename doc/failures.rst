@@ -102,6 +102,20 @@ Level-shifter gain of 0.81 to 0.84
    Body effect of the NMOS followers, whose bodies sit on VSS, lowers the gain
    from the planned 0.87. It is left as it is, and the quad size absorbs it.
 
+Channel
+-------
+
+Offset over 10% of FS at the hot corners
+   The first channel met the offset limit at tt (3 sigma from -6.9 to 4.7% of
+   FS over 20 seeds) but not hot: -11.5% at ss_hot and -11.8% at ff_hot. The
+   demodulated gain follows mobility and falls by about 40% hot, while the DC
+   offsets of the quad pairs, the loads and the filter amplifier do not. The quad
+   devices went from 1500 to 6000 um2 (600u/10u), the rppd loads from 1055 to
+   4220 um2 and the filter amplifier's pair from 2000 to 4000 um2, with its Miller
+   capacitor raised from 5 to 7 pF to keep the filter loop's margin (54 deg at
+   ff_hot with 5 pF, 69 deg with 7 pF). The hot corners then read -6.6% (ss_hot)
+   and -6.7% (ff_hot), from ``signoff sim signoff/kindemod.toml offset``.
+
 Testbenches
 -----------
 

@@ -4,11 +4,11 @@
 * tail, 30 uA from PB (NB is not used here)
 XMT TAIL PB VDD VDD sg13_hv_pmos w=24u l=2u ng=3
 
-* input pair, 2000 um2 each for offset
+* input pair, 4000 um2 each for offset
 * The wells go to VDD, not to the tail. The body effect lifts the tail by about 0.2 V,
 * so the pair stays saturated above the 1.2 V mirror at 0.6 V of common mode when hot.
-XM1 D1 INN TAIL VDD sg13_hv_pmos w=200u l=10u ng=20
-XM2 X INP TAIL VDD sg13_hv_pmos w=200u l=10u ng=20
+XM1 D1 INN TAIL VDD sg13_hv_pmos w=400u l=10u ng=40
+XM2 X INP TAIL VDD sg13_hv_pmos w=400u l=10u ng=40
 
 * mirror load, two 20u/10u in series a side
 * low W/L keeps the loads' gm and their share of the offset small
@@ -22,8 +22,8 @@ XM4B S4 D1 VSS VSS sg13_hv_nmos w=20u l=10u ng=2
 XM6 OUT X VSS VSS sg13_hv_nmos w=16u l=1u ng=2
 XM7 OUT PB VDD VDD sg13_hv_pmos w=96u l=2u ng=12
 
-* Miller compensation, 5.0 pF and 3364 um2
+* Miller compensation, 7.0 pF and 4692 um2, scaled with the pair
 * 13 kohm puts the zero in the left half plane, near the output pole
 XRZ X CZ VSS rppd w=2u l=100u
-XCC CZ OUT cap_cmim w=58u l=58u
+XCC CZ OUT cap_cmim w=68.5u l=68.5u
 .ends lpfamp

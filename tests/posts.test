@@ -238,8 +238,9 @@ test stab-1 {margins, A0 and GBW of known loops, the worse CM range taken} -body
     lassign [run_post stab.tcl $dir] status figures
     list $status [near [dict get $figures pm_hi_deg] 51.83 0.3] \
         [near [dict get $figures pm_lo_deg] 76.3 0.5] [near [dict get $figures pm_cm_deg] 51.83 0.3] \
-        [near [dict get $figures a0_db] 80.0 0.01] [near [dict get $figures gbw_mhz] 1.0 0.02]
-} -result {0 1 1 1 1 1}
+        [near [dict get $figures a0_db] 80.0 0.01] [near [dict get $figures gbw_mhz] 1.0 0.02] \
+        [near [dict get $figures lpf_crossing_mhz] 9.10e-4 1e-5]
+} -result {0 1 1 1 1 1 1}
 
 test stab-2 {CM ranges swapped} -body {
     set dir [makeDirectory stab_b]
