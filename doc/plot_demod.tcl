@@ -35,8 +35,8 @@ set xlabel "bridge imbalance (% of the range's full scale)"
 set ylabel "OUT - REF (V)"
 set grid
 set key top left
-plot "@DATA@" index 0 using 1:2 with linespoints pt 7 title "range hi (FS 5 mV)", \
-     "@DATA@" index 1 using 1:2 with linespoints pt 5 title "range lo (FS 20 mV)"
+plot "@DATA@" index 0 using 1:2 with linespoints pt 7 ps 1.6 title "range hi (FS 5 mV)", \
+     "@DATA@" index 1 using 1:2 with linespoints pt 5 dt 2 title "range lo (FS 20 mV)"
 }]
 exec gnuplot << $script
 file delete $data
