@@ -9,6 +9,14 @@ the corner named.
 Amplifier (fdamp, pganet)
 -------------------------
 
+CMFB loop out of reach of the stability probe
+   With fdamp's ports limited to supplies, inputs, outputs, NB and PB, a
+   common-mode probe at OUTP and OUTN leaves the CMFB loop (feedback factor near
+   1) closed and sees only the weak outer path through the feedback string, which
+   looks stable whatever the CMFB loop does. fdamp therefore has two more ports,
+   CMS (the tap of the resistive sense) and CMI (the error amplifier's input),
+   joined in pga. The stability bench breaks the loop between them.
+
 GBW short at tt
    A small input pair with 4 pF Miller capacitors gave 29 MHz at tt, too little
    margin for the 25 MHz needed at the worst corner. The pair was enlarged and
