@@ -26,40 +26,23 @@ xrgn gn vg 0 rhigh w=1u l=147u b=0
 .control
 set strict_errorhandling
 optran 1 1 1 0 0 0
+set wr_vecnames
+set wr_singlescale
 
-* Overdrives are taken as 2 Id/gm, the square-law value that sets the steering.
-* Figures go to the const plot, so they outlast each reset.
-setplot const
-let states = vector(18)
-let split = states * 0
-let tail_margin = states * 0
-let tail_vsd = states * 0
-let quad_margin = states * 0
-let source_vsd = states * 0
-let vy = states * 0
-let ytriode = states * 0
-let quad = vector(4)
-let triode = vector(2)
-let k = 0
-let itail_ua = 0
-let vov_tail = 0
-let vov_quad = 0
-let xcm_q = 0
-let ycm_q = 0
-let idd_ma = 0
-let out_bal = 0
-
-* balance
+* balance; overdrives are taken as 2 Id/gm, the square-law value that sets the steering
 op
 let itail_ua = 1e6 * (@n.xdut.xmul.xmy1.nsg13_hv_pmos[ids] + @n.xdut.xmul.xmy2.nsg13_hv_pmos[ids])
 let vov_tail = 2 * @n.xdut.xmul.xmy1.nsg13_hv_pmos[ids] / @n.xdut.xmul.xmy1.nsg13_hv_pmos[gm]
 let vov_quad = 2 * @n.xdut.xmul.xmq1.nsg13_hv_pmos[ids] / @n.xdut.xmul.xmq1.nsg13_hv_pmos[gm]
-let xcm_q = (v(xdut.xp) + v(xdut.xn)) / 2
-let ycm_q = (v(xdut.yp) + v(xdut.yn)) / 2
+let xcm = (v(xdut.xp) + v(xdut.xn)) / 2
+let ycm = (v(xdut.yp) + v(xdut.yn)) / 2
 let idd_ma = 1e3 * i(vcore)
-let out_bal = v(gp) - v(gn)
+let out_balance = v(gp) - v(gn)
+wrdata coreop_balance itail_ua vov_tail vov_quad xcm ycm idd_ma out_balance
 
-* carrier peaks of either sign over both common-mode ranges
+* carrier peaks of either sign over both common-mode ranges, one row each;
+* the post script picks the conducting tail device and the worst cases
+set appendwrite
 foreach xc 1.1 1.2 1.3
   foreach cm 0.9 1.2 1.4
     foreach pk 1.0 -1.0
@@ -68,61 +51,24 @@ foreach xc 1.1 1.2 1.3
       alterparam ypk = $pk
       reset
       op
-
-      * the conducting tail device
-      let i1 = @n.xdut.xmul.xmy1.nsg13_hv_pmos[ids]
-      let i2 = @n.xdut.xmul.xmy2.nsg13_hv_pmos[ids]
-      if i1 > i2
-        let split[k] = i1 / (i1 + i2)
-        let tail_vsd[k] = v(xdut.xmul.tail) - v(xdut.xmul.sa)
-        let tail_margin[k] = tail_vsd[k] - @n.xdut.xmul.xmy1.nsg13_hv_pmos[vdss]
-      else
-        let split[k] = i2 / (i1 + i2)
-        let tail_vsd[k] = v(xdut.xmul.tail) - v(xdut.xmul.sb)
-        let tail_margin[k] = tail_vsd[k] - @n.xdut.xmul.xmy2.nsg13_hv_pmos[vdss]
-      end
-
-      let quad[0] = v(xdut.xmul.sa) - v(gp) - @n.xdut.xmul.xmq1.nsg13_hv_pmos[vdss]
-      let quad[1] = v(xdut.xmul.sa) - v(gn) - @n.xdut.xmul.xmq2.nsg13_hv_pmos[vdss]
-      let quad[2] = v(xdut.xmul.sb) - v(gn) - @n.xdut.xmul.xmq3.nsg13_hv_pmos[vdss]
-      let quad[3] = v(xdut.xmul.sb) - v(gp) - @n.xdut.xmul.xmq4.nsg13_hv_pmos[vdss]
-      let quad_margin[k] = vecmin(quad)
-
-      let source_vsd[k] = v(vdd) - v(xdut.xmul.tail)
-      let vy[k] = abs(v(xdut.yp) - v(xdut.yn))
-      let triode[0] = @n.xdut.xatty.xmtp.nsg13_hv_pmos[vgs] - @n.xdut.xatty.xmtp.nsg13_hv_pmos[vth]
-      let triode[1] = @n.xdut.xatty.xmtn.nsg13_hv_pmos[vgs] - @n.xdut.xatty.xmtn.nsg13_hv_pmos[vth]
-      let ytriode[k] = vecmin(triode)
-      let k = k + 1
+      let tail_i1 = @n.xdut.xmul.xmy1.nsg13_hv_pmos[ids]
+      let tail_i2 = @n.xdut.xmul.xmy2.nsg13_hv_pmos[ids]
+      let tail_vsd1 = v(xdut.xmul.tail) - v(xdut.xmul.sa)
+      let tail_vsd2 = v(xdut.xmul.tail) - v(xdut.xmul.sb)
+      let tail_vdss1 = @n.xdut.xmul.xmy1.nsg13_hv_pmos[vdss]
+      let tail_vdss2 = @n.xdut.xmul.xmy2.nsg13_hv_pmos[vdss]
+      let quad1 = v(xdut.xmul.sa) - v(gp) - @n.xdut.xmul.xmq1.nsg13_hv_pmos[vdss]
+      let quad2 = v(xdut.xmul.sa) - v(gn) - @n.xdut.xmul.xmq2.nsg13_hv_pmos[vdss]
+      let quad3 = v(xdut.xmul.sb) - v(gn) - @n.xdut.xmul.xmq3.nsg13_hv_pmos[vdss]
+      let quad4 = v(xdut.xmul.sb) - v(gp) - @n.xdut.xmul.xmq4.nsg13_hv_pmos[vdss]
+      let source_vsd = v(vdd) - v(xdut.xmul.tail)
+      let carrier = abs(v(xdut.yp) - v(xdut.yn))
+      let triode1 = @n.xdut.xatty.xmtp.nsg13_hv_pmos[vgs] - @n.xdut.xatty.xmtp.nsg13_hv_pmos[vth]
+      let triode2 = @n.xdut.xatty.xmtn.nsg13_hv_pmos[vgs] - @n.xdut.xatty.xmtn.nsg13_hv_pmos[vth]
+      wrdata coreop_peaks tail_i1 tail_i2 tail_vsd1 tail_vsd2 tail_vdss1 tail_vdss2 quad1 quad2 quad3 quad4 source_vsd carrier triode1 triode2
+      unset wr_vecnames
     end
   end
 end
-
-let tail_split_peak = vecmax(split)
-let tail_sat_margin = vecmin(tail_margin)
-let tail_vsd_peak = vecmin(tail_vsd)
-let tail_vsd_over_vovt = tail_vsd_peak / vov_tail
-let vy_peak = vecmax(vy)
-let vy_over_2vovt = vy_peak / (2 * vov_tail)
-let quad_sat_margin = vecmin(quad_margin)
-let ytriode_vov_min = vecmin(ytriode)
-let tail_source_vsd = vecmin(source_vsd)
-
-echo "tail_split_peak = $&tail_split_peak"
-echo "tail_sat_margin_v = $&tail_sat_margin"
-echo "vov_tail_v = $&vov_tail"
-echo "vov_quad_v = $&vov_quad"
-echo "ycm_v = $&ycm_q"
-echo "xcm_v = $&xcm_q"
-echo "quad_sat_margin_v = $&quad_sat_margin"
-echo "tail_vsd_peak_v = $&tail_vsd_peak"
-echo "tail_vsd_over_vovt = $&tail_vsd_over_vovt"
-echo "vy_peak_v = $&vy_peak"
-echo "vy_over_2vovt = $&vy_over_2vovt"
-echo "ytriode_vov_min_v = $&ytriode_vov_min"
-echo "tail_source_vsd_v = $&tail_source_vsd"
-echo "itail_ua = $&itail_ua"
-echo "idd_core_ma = $&idd_ma"
-echo "out_balance_v = $&out_bal"
 .endc
 .end

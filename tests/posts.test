@@ -256,4 +256,38 @@ test stab-3 {a loop that never crosses unity fails} -body {
     lindex [run_post stab.tcl $dir] 0
 } -result 1
 
+# coreop: two peak states, the conducting tail device swapping between them
+proc coreop_tables {dir first second} {
+    set channel [open [file join $dir coreop_balance] w]
+    puts $channel " vdd itail_ua vov_tail vov_quad xcm ycm idd_ma out_balance"
+    puts $channel " 3.0 100.0 0.2 0.16 1.0 1.6 0.3 0.0"
+    close $channel
+    set channel [open [file join $dir coreop_peaks] w]
+    puts $channel " vdd tail_i1 tail_i2 tail_vsd1 tail_vsd2 tail_vdss1 tail_vdss2 quad1 quad2 quad3 quad4 source_vsd carrier triode1 triode2"
+    puts $channel " 3.0 $first"
+    puts $channel " 3.0 $second"
+    close $channel
+}
+
+set state_a "80e-6 20e-6 0.50 0.60 0.20 0.10 1.3 1.2 1.4 1.5 0.50 0.12 0.8 1.7"
+set state_b "10e-6 90e-6 0.70 0.40 0.10 0.25 1.1 1.3 1.3 1.3 0.45 0.10 1.6 0.3"
+
+foreach {order first second} [list 1 $state_a $state_b 2 $state_b $state_a] {
+    test coreop-$order "conducting device and worst cases, order $order" -body {
+        set dir [makeDirectory coreop_run$order]
+        coreop_tables $dir $first $second
+        lassign [run_post coreop.tcl $dir] status figures
+        list $status [dict get $figures tail_split_peak] [dict get $figures tail_sat_margin_v] \
+            [dict get $figures tail_vsd_peak_v] [dict get $figures tail_vsd_over_vovt] \
+            [dict get $figures vy_over_2vovt] [dict get $figures quad_sat_margin_v] \
+            [dict get $figures ytriode_vov_min_v] [dict get $figures tail_source_vsd_v]
+    } -result {0 0.9000 0.1500 0.4000 2.0000 0.3000 1.1000 0.3000 0.4500}
+}
+
+test coreop-3 {a state with no tail current fails} -body {
+    set dir [makeDirectory coreop_dead]
+    coreop_tables $dir "0 0 0.5 0.6 0.2 0.1 1.3 1.2 1.4 1.5 0.5 0.12 0.8 1.7" $state_a
+    lindex [run_post coreop.tcl $dir] 0
+} -result 1
+
 cleanupTests
