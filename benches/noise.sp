@@ -19,10 +19,13 @@ cload out 0 20p
 .control
 set strict_errorhandling
 optran 1 1 1 0 0 0
-noise v(xdut.gp, xdut.gn) vnz lin 1 50k 50k
+
+* whole channel to OUT - REF, with each device's share kept for the post script
+noise v(out, ref) vnz lin 1 50k 50k 1
 setplot noise1
 let en_nv = 1e9 * inoise_spectrum
 let gain_peak = onoise_spectrum / inoise_spectrum
 print en_nv gain_peak
+print all > noise_parts
 .endc
 .end

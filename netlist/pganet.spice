@@ -6,14 +6,15 @@ XRIP INP SP VSS rhigh w=10u l=7.18u b=0 $ 1 kohm
 XRIN INN SN VSS rhigh w=10u l=7.18u b=0 $ 1 kohm
 
 * feedback strings, four equal units a side, AOP and AON are the Kelvin tops
-XRF1P SP AP VSS rhigh w=2u l=21.1u b=0 $ 15 kohm at tt
-XRF2P AP M1P VSS rhigh w=2u l=21.1u b=0
-XRF3P M1P M2P VSS rhigh w=2u l=21.1u b=0
-XRF4P M2P AOP VSS rhigh w=2u l=21.1u b=0
-XRF1N SN AN VSS rhigh w=2u l=21.1u b=0 $ 15 kohm at tt
-XRF2N AN M1N VSS rhigh w=2u l=21.1u b=0
-XRF3N M1N M2N VSS rhigh w=2u l=21.1u b=0
-XRF4N M2N AON VSS rhigh w=2u l=21.1u b=0
+* Each unit is 172 um2, because the range ratio rests on their matching alone.
+XRF1P SP AP VSS rhigh w=4u l=43u b=0 $ 15 kohm at tt
+XRF2P AP M1P VSS rhigh w=4u l=43u b=0
+XRF3P M1P M2P VSS rhigh w=4u l=43u b=0
+XRF4P M2P AOP VSS rhigh w=4u l=43u b=0
+XRF1N SN AN VSS rhigh w=4u l=43u b=0 $ 15 kohm at tt
+XRF2N AN M1N VSS rhigh w=4u l=43u b=0
+XRF3N M1N M2N VSS rhigh w=4u l=43u b=0
+XRF4N M2N AON VSS rhigh w=4u l=43u b=0
 
 * range decode
 XMI1P RB RANGE VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 $ RANGE buffer

@@ -157,6 +157,8 @@ proc startup_tables {dir fast_kind slow_kind} {
         set times [span 0 [expr {$ramp + 60e-6}] [expr {$ramp / 5000 + 20e-9}]]
         if {$kind eq "slow_bias"} {
             set body "list \[expr {\$t < $ramp ? 0.0 : 1e-5 * (1 - exp(-(\$t - $ramp) / 2e-6))}\] 1e-7 \[expr {\$t < 0.5e-3 ? 1.5e-3 : 1e-3}\] 1e-5"
+        } elseif {$kind eq "stuck"} {
+            set body "list 1e-5 4e-6 1e-3 1e-5"
         } elseif {$kind eq "late_branch"} {
             set body "list 1e-5 \[expr {\$t < $ramp + 10e-6 ? 5e-6 : 1e-7}\] \[expr {\$t < 0.5e-3 ? 1.5e-3 : 1e-3}\] 1e-5"
         } else {
@@ -183,11 +185,22 @@ test startup-2 {the same ramps swapped: the worse is still taken} -body {
         [near [dict get $figures t_slow_us] [expr {2 * log(20)}] 0.3] [near [dict get $figures t_us] 10.0 0.3]
 } -result {0 1 1 1}
 
-test startup-3 {a bias that never starts fails} -body {
+# a run that ends outside the band reports its whole length, far over the 20 us row
+test startup-3 {a bias that never starts gives the run length and no settling} -body {
     set dir [makeDirectory startup_dead]
     startup_tables $dir dead dead
-    lindex [run_post startup.tcl $dir] 0
-} -result 1
+    lassign [run_post startup.tcl $dir] status figures
+    list $status [dict get $figures settled_fast] [dict get $figures settled_slow] \
+        [near [dict get $figures t_us] 60.0 0.01]
+} -result {0 0 0 1}
+
+test startup-4 {a start-up branch that never lets go, on the slow ramp only} -body {
+    set dir [makeDirectory startup_stuck]
+    startup_tables $dir slow_bias stuck
+    lassign [run_post startup.tcl $dir] status figures
+    list $status [dict get $figures settled_fast] [dict get $figures settled_slow] \
+        [near [dict get $figures t_us] 60.0 0.1]
+} -result {0 1 0 1}
 
 # coretran: 0.25 V/V with a 1 mV bump at zero over a 2fc ripple
 test coretran-1 {known gain and nonlinearity} -body {
@@ -288,6 +301,92 @@ test coreop-3 {a state with no tail current fails} -body {
     set dir [makeDirectory coreop_dead]
     coreop_tables $dir "0 0 0.5 0.6 0.2 0.1 1.3 1.2 1.4 1.5 0.5 0.12 0.8 1.7" $state_a
     lindex [run_post coreop.tcl $dir] 0
+} -result 1
+
+# range: 0.55 V in range hi, 0.1375 V in range lo, first-order after each switch
+proc range_reading {dir tau_down tau_up} {
+    write_reading [file join $dir range.dat] 10.5e-3 "expr {(\$t < 2.5e-3 ? 0.55 : \$t < 6.5e-3 ? \
+        0.1375 + 0.4125 * exp(-(\$t - 2.5e-3) / $tau_down) : \
+        0.55 - 0.4125 * exp(-(\$t - 6.5e-3) / $tau_up)) + 0.01 * sin(2 * \$::pi * 1e5 * \$t)}"
+}
+
+# to 1%: tau ln(0.4125 / 0.001375) going down, tau ln(0.4125 / 0.0055) going up,
+# plus at most one period of averaging
+foreach {order tau_down tau_up} {1 3e-4 1.5e-4 2 1.5e-4 3e-4} {
+    test range-$order "settling after each switch, slower switch $order" -body {
+        set dir [makeDirectory range_run$order]
+        range_reading $dir $tau_down $tau_up
+        lassign [run_post range.tcl $dir] status figures
+        set down [expr {1e3 * $tau_down * log(300)}]
+        set up [expr {1e3 * $tau_up * log(75)}]
+        set t_down [dict get $figures t_down_ms]
+        set t_up [dict get $figures t_up_ms]
+        list $status [expr {$t_down >= $down && $t_down < $down + 0.025}] \
+            [expr {$t_up >= $up && $t_up < $up + 0.025}] \
+            [expr {[dict get $figures t_switch_ms] == max($t_down, $t_up)}] \
+            [near [dict get $figures ratio_switched] 4.0 0.001]
+    } -result {0 1 1 1 1}
+}
+
+test range-3 {a run cut short fails} -body {
+    set dir [makeDirectory range_short]
+    write_reading [file join $dir range.dat] 8e-3 {expr {0.55}}
+    lindex [run_post range.tcl $dir] 0
+} -result 1
+
+test range-4 {a missing table fails} -body {
+    lindex [run_post range.tcl [makeDirectory range_missing]] 0
+} -result 1
+
+test range-5 {garbled table fails} -body {
+    set dir [makeDirectory range_garbled]
+    file copy -force [file join $root tests cases table_garbled.dat] [file join $dir range.dat]
+    lindex [run_post range.tcl $dir] 0
+} -result 1
+
+
+# noise: two devices with their parts, the filter's at 3 or 4 parts in 5
+proc noise_parts {dir filter front total} {
+    set channel [open [file join $dir noise_parts] w]
+    puts $channel "frequency = 5.000000e+04"
+    puts $channel "gain_peak = 2.000000e+00"
+    puts $channel "inoise_spectrum = [expr {$total / 2}]"
+    puts $channel "onoise_spectrum = $total"
+    puts $channel "onoise_n.xdut.xlpf.xamp.xm1.nsg13_hv_pmos = $filter"
+    puts $channel "onoise_n.xdut.xlpf.xamp.xm1.nsg13_hv_pmos_idid = [expr {0.9 * $filter}]"
+    puts $channel "onoise_n.xfix.xarm1.nr1 = $front"
+    puts $channel "onoise_n.xfix.xarm1.nr1_body thermal noise = [expr {0.9 * $front}]"
+    close $channel
+}
+
+foreach {order filter front} {1 3e-8 4e-8 2 4e-8 3e-8} {
+    test noise-$order "filter and front-end shares, order $order" -body {
+        set dir [makeDirectory noise_run$order]
+        noise_parts $dir $filter $front 5e-8
+        lassign [run_post noise.tcl $dir] status figures
+        list $status [near [dict get $figures filter_share_nv] [expr {1e9 * $filter / 2}] 1e-3] \
+            [near [dict get $figures front_share_nv] [expr {1e9 * $front / 2}] 1e-3] \
+            [near [dict get $figures parts_total_nv] 25.0 1e-3]
+    } -result {0 1 1 1}
+}
+
+test noise-3 {parts that do not add up to the total fail} -body {
+    set dir [makeDirectory noise_short]
+    noise_parts $dir 3e-8 4e-8 1e-7
+    lindex [run_post noise.tcl $dir] 0
+} -result 1
+
+test noise-4 {a missing parts file fails} -body {
+    lindex [run_post noise.tcl [makeDirectory noise_missing]] 0
+} -result 1
+
+test noise-5 {a garbled line fails} -body {
+    set dir [makeDirectory noise_garbled]
+    noise_parts $dir 3e-8 4e-8 5e-8
+    set channel [open [file join $dir noise_parts] a]
+    puts $channel "onoise_n.xdut.xlpf.xamp.xm2.nsg13_hv_pmos = 2.0e-0x8"
+    close $channel
+    lindex [run_post noise.tcl $dir] 0
 } -result 1
 
 cleanupTests

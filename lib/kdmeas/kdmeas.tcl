@@ -5,7 +5,8 @@ package provide kdmeas 1.0
 
 namespace eval kdmeas {
     namespace export read_table column cycle_average cycle_means linfit \
-        nonlinearity_pct last_exit settle_time worst least phase_margin
+        nonlinearity_pct last_exit settle_time worst least phase_margin \
+        read_noise_parts
 }
 
 # ngspice wrdata table (wr_vecnames, wr_singlescale)
@@ -305,4 +306,56 @@ proc kdmeas::phase_margin {freqs mags phases} {
         }
     }
     error "kdmeas: loop gain never falls through unity"
+}
+
+# ngspice "print all" of a noise plot with per-device parts: dict gain_peak,
+# total (output density) and devices (device path to its output density).
+# A name that extends another by "_" is a part of that device and is left out.
+proc kdmeas::read_noise_parts {path} {
+    if {![file readable $path]} {
+        error "kdmeas: no noise parts at $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set values [dict create]
+    set row 0
+    foreach line [split $text \n] {
+        incr row
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^(.+?) = (\S+)$} [string trim $line] - name value] || ![string is double -strict $value]} {
+            error "kdmeas: $path line $row is not 'name = number'"
+        }
+        dict set values $name $value
+    }
+    foreach name {gain_peak onoise_spectrum} {
+        if {![dict exists $values $name]} {
+            error "kdmeas: $path has no $name"
+        }
+    }
+
+    set names [lsort [lmap name [dict keys $values] {
+        expr {[string match onoise_n.* $name] ? $name : [continue]}
+    }]]
+    set devices [dict create]
+    set sum 0.0
+    set previous ""
+    foreach name $names {
+        if {$previous ne "" && [string match "${previous}_*" $name]} {
+            continue
+        }
+        set previous $name
+        set density [dict get $values $name]
+        set device [join [lrange [split [string range $name 9 end] .] 0 end-1] .]
+        dict set devices $device $density
+        set sum [expr {$sum + $density ** 2}]
+    }
+    set total [dict get $values onoise_spectrum]
+    if {![dict size $devices] || abs(sqrt($sum) / $total - 1) > 0.01} {
+        error "kdmeas: device parts in $path add up to [expr {sqrt($sum)}] V/rtHz, not $total"
+    }
+    return [dict create gain_peak [dict get $values gain_peak] total $total devices $devices]
 }
