@@ -19,9 +19,18 @@ foreach ramp {1e-6 1e-3} {
     set distance [lmap current $bias start $branch {
         expr {max(abs($current / $reference - 1) / 0.05, abs($start) / 1e-6)}
     }]
-    set exit [kdmeas::last_exit $times $distance -1 1]
-    set settle [expr {max(0.0, 1e6 * ($exit - $ramp))}]
-    puts [format "t_%s_us = %.3f" [expr {$ramp < 1e-4 ? "fast" : "slow"}] $settle]
+    # A run that ends outside the band gives its whole length after the ramp,
+    # a lower bound that fails the row, and says so.
+    set name [expr {$ramp < 1e-4 ? "fast" : "slow"}]
+    if {[lindex $distance end] > 1} {
+        set settle [expr {1e6 * ([lindex $times end] - $ramp)}]
+        puts "settled_$name = 0"
+    } else {
+        set exit [kdmeas::last_exit $times $distance -1 1]
+        set settle [expr {max(0.0, 1e6 * ($exit - $ramp))}]
+        puts "settled_$name = 1"
+    }
+    puts [format "t_%s_us = %.3f" $name $settle]
     lappend times_us $settle
 
     if {$ramp > 1e-4} {
