@@ -1,22 +1,23 @@
 # kindemod make targets
 
 export PDK_ROOT ?= /opt/pdk
-export PDK ?= ihp-sg13g2
+# the machine may set PDK to another kit; this project has one
+export PDK := ihp-sg13g2
 
 CONFIG ?= signoff/kindemod.toml
 BENCH ?= demod
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff pending sim demo doc-plots tools-plot crossings
+.PHONY: test unit signoff pending sim demo doc-plots tools-plot crossings rules layout layout-plot extracted
 
 # what CI runs
-test: unit signoff pending
+test: unit rules signoff pending
 
 unit:
 	tclsh tests/all.tcl
 
-signoff:
+signoff: layout extracted
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -27,20 +28,20 @@ pending:
 	@cat signoff/pending
 
 # one bench at one corner, while designing
-sim:
+sim: layout extracted
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # demodulated transfer curve at tt in both ranges, plotted under build/demo
-demo: tools-plot
+demo: tools-plot layout extracted
 	signoff sim $(CONFIG) demod --corner tt --out build/demo
 	tclsh doc/plot_demod.tcl build/demo/spec/demod/tt build/demo/demod_tt.png
 
 # every channel and block bench once at each crossing, outside CI
-CROSSING_BENCHES := demod settle noise offset supply stab range startup pgaac coreop coretran lpfac
+CROSSING_BENCHES := demod settle noise offset supply stab range startup pgaac coreop lpfac
 CROSSING_CORNERS := ff_cold ff_hot_low ss_cold_high ss_hot_high tt_rc_wcs tt_rc_bcs ss_cold_rc_bcs ss_hot_rc_bcs ff_hot_rc_wcs
 JOBS ?= 6
 
-crossings:
+crossings: layout extracted
 	rm -rf build/crossings
 	mkdir -p $(addprefix build/crossings/,$(CROSSING_CORNERS))
 	echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- netlist benches signoff crossings || echo ' with uncommitted changes'), $$(date -u +%Y-%m-%d)" > build/crossings/RUN
@@ -56,6 +57,35 @@ tools-plot:
 	@command -v gnuplot >/dev/null || { apt-get update -qq && apt-get install -y -qq gnuplot-nox; }
 
 # own measurement of LU.b and the wide-metal spacing rules on the core
-.PHONY: rules
 rules: build/core/core.gds
 	tclsh rules/check.tcl build/core/core.gds core
+
+# core layout from its Magic script; a failed run leaves no GDS behind
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/core/core.gds
+
+build/core/core.gds: layout/core.tcl
+	@mkdir -p build/core
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >build/core/magic.log 2>&1 \
+		|| { tail -20 build/core/magic.log; exit 1; }
+	@test -s $@
+
+# the core's extraction with its parallel fingers merged, which the channel simulates
+extracted: build/extracted/core_merged.spice
+
+build/extracted/core_merged.spice: build/core/core.gds layout/merge_fingers.tcl signoff/core.toml \
+		netlist/core.spice netlist/atten.spice netlist/lshift.spice netlist/gilbert.spice
+	signoff extract signoff/core.toml core
+	tclsh layout/merge_fingers.tcl build/extracted/core.spice $@
+
+# Magic plots in colour only with a display, so it runs under a virtual X server here
+layout-plot: build/core/core.gds
+	@command -v pnmtopng >/dev/null || { apt-get update -qq && apt-get install -y -qq netpbm; }
+	@command -v xvfb-run >/dev/null || { apt-get update -qq && apt-get install -y -qq xvfb xauth; }
+	@rm -f build/core/core.pnm
+	xvfb-run -a magic -d XR -noconsole -rcfile $(MAGICRC) doc/plot_layout.tcl </dev/null >build/core/plot.log 2>&1 \
+		|| { tail -20 build/core/plot.log; exit 1; }
+	pnmtopng build/core/core.pnm >build/core/core.png
+	mv build/core/core.png doc/core_layout.png

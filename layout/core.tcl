@@ -1,0 +1,494 @@
+# Layout of the core from the kit's Magic device generators, written to build/core/core.gds.
+# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
+
+# loads: width, total length and series segments of each rppd string
+set load_w 10
+set load_l 422
+set load_segments 8
+
+# quad: 10 um by 10 um fingers of each device, and rows of each pair
+set quad_fingers 60
+set quad_rows 6
+
+set output build/core/core.gds
+
+# spine "net x" -> y of every spot that reaches it
+set spines [dict create]
+
+# geometry, in um on the 5 nm grid
+proc snap {value} {
+    return [format %.3f [expr {round($value * 200) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    paint $layer
+}
+
+# cuts from metal lower up to metal upper over one box, 0.1 um pads on every metal
+proc stack {lower upper x1 y1 x2 y2} {
+    for {set level $lower} {$level <= $upper} {incr level} {
+        rect m$level [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
+    }
+    for {set level $lower} {$level < $upper} {incr level} {
+        rect via$level $x1 $y1 $x2 $y2
+    }
+}
+
+# Every net leaves its block on a vertical Metal4 spine and meets the other blocks on
+# its own horizontal Metal5 track in the channel. A spine is drawn at the end, from its
+# lowest spot to its track, so no spine may share x with another net's.
+proc to_spine {net x y1 y2 lower} {
+    global spines
+    stack $lower 4 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
+    dict lappend spines "$net $x" $y1 $y2
+}
+
+# spine positions of nets, step apart from x
+proc spines_at {x step args} {
+    set sides [dict create]
+    foreach net $args {
+        dict set sides $net $x
+        set x [expr {$x + $step}]
+    }
+    return $sides
+}
+
+# well or substrate tie: diffusion over the box, contacts and Metal1 along its middle
+proc tie {kind x1 y1 x2 y2} {
+    rect [expr {$kind eq "n" ? "hvnsd" : "hvpsd"}] $x1 $y1 $x2 $y2
+    set contact [expr {$kind eq "n" ? "hvnsc" : "hvpsc"}]
+    if {$x2 - $x1 > $y2 - $y1} {
+        set y [expr {($y1 + $y2) / 2.0}]
+        rect $contact [expr {$x1 + 0.1}] [expr {$y - 0.08}] [expr {$x2 - 0.1}] [expr {$y + 0.08}]
+        rect m1 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+    } else {
+        set x [expr {($x1 + $x2) / 2.0}]
+        rect $contact [expr {$x - 0.08}] [expr {$y1 + 0.1}] [expr {$x + 0.08}] [expr {$y2 - 0.1}]
+        rect m1 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+    }
+}
+
+# one cell for each device shape, drawn by the generator at its origin
+proc device {type w l nf} {
+    set name [string map {. p} "core_${type}_w${w}_l${l}_nf${nf}"]
+    if {$name ni [cellname list allcells]} {
+        cellname create $name
+        load $name
+        set params [dict create w $w l $l nf $nf guard 0 viasrc 0 viadrn 0 viagate 100 doports 0]
+        sg13g2::${type}_draw [dict merge [sg13g2::${type}_defaults] $params]
+        load core
+    }
+    return $name
+}
+
+# finger pitch and poly head offset of the generator's devices, from the kit's rules
+proc pitch {l} {
+    return [expr {$l + 2 * [dict get $sg13g2::ruleset gate_to_diffcont]}]
+}
+
+proc head {w} {
+    return [expr {$w / 2.0 + [dict get $sg13g2::ruleset gate_to_polycont]}]
+}
+
+proc place {cell x y} {
+    box 0 0 0 0
+    getcell $cell child 0 0 parent [snap $x]um [snap $y]um
+}
+
+# One row of fingers with its column 0 at (x0, y0).
+#   columns  net of each source/drain column
+#   gates    net of each finger; "" is a dummy, its gate tied to its outer column
+#   bands    column nets, one Metal2 line each, top to bottom
+#   top, bottom  gate nets on the Metal3 buses over the upper and lower poly heads
+#   tapkind, tapnet  tie strips above and below (n in a well, p in the substrate)
+#   sides    net -> x of its spine
+# Returns the box of the row with its tie strips.
+proc row {type w l x0 y0 columns gates bands top bottom tapkind tapnet sides} {
+    set nf [llength $gates]
+    set pitch [pitch $l]
+    set x1 [expr {$x0 + $nf * $pitch}]
+    place [device $type $w $l $nf] [expr {($x0 + $x1) / 2.0}] $y0
+
+    # Metal2 lines, narrow over the gates and full length so that every finger sees the same metal
+    set span [expr {$w - 0.6}]
+    set count [llength $bands]
+    set height [expr {min(1.5, ($span - ($count - 1) * 0.5) / $count)}]
+    set gap [expr {$count > 1 ? ($span - $count * $height) / ($count - 1) : 0}]
+    set index 0
+    foreach net $bands {
+        set high [expr {$y0 + $span / 2.0 - $index * ($height + $gap)}]
+        set low [expr {$high - $height}]
+        incr index
+        set xs {}
+        for {set column 0} {$column <= $nf} {incr column} {
+            if {[lindex $columns $column] eq $net} {lappend xs [expr {$x0 + $column * $pitch}]}
+        }
+        set left [expr {$x0 - 0.15}]
+        set right [expr {$x1 + 0.15}]
+        if {[dict exists $sides $net]} {
+            set spine [dict get $sides $net]
+            set left [expr {min($left, $spine - 0.5)}]
+            set right [expr {max($right, $spine + 0.5)}]
+            to_spine $net $spine [expr {$low + 0.1}] [expr {$high - 0.1}] 2
+        }
+        rect m2 $left $low $right $high
+        foreach x $xs {
+            rect via1 [expr {$x - 0.1}] [expr {$low + 0.1}] [expr {$x + 0.1}] [expr {$high - 0.1}]
+        }
+    }
+
+    # gates to their bus, dummies to their outer column
+    set head [head $w]
+    set half [expr {min(1.0, ($l - 0.62) / 2.0)}]
+    for {set finger 0} {$finger < $nf} {incr finger} {
+        set x [expr {$x0 + ($finger + 0.5) * $pitch}]
+        set net [lindex $gates $finger]
+        if {$net eq ""} {
+            set outer [expr {$finger == 0 ? $x0 : $x1}]
+            rect m1 [expr {min($outer - 0.13, $x - 0.2)}] [expr {$y0 + $head - 0.52}] \
+                [expr {max($outer + 0.13, $x + 0.2)}] [expr {$y0 + $head + 0.1}]
+        } elseif {$net eq $top} {
+            rect via2 [expr {$x - $half}] [expr {$y0 + $head - 0.1}] [expr {$x + $half}] [expr {$y0 + $head + 0.1}]
+        } elseif {$net eq $bottom} {
+            rect via2 [expr {$x - $half}] [expr {$y0 - $head - 0.1}] [expr {$x + $half}] [expr {$y0 - $head + 0.1}]
+        } else {
+            error "gate $net of finger $finger is on neither bus"
+        }
+    }
+    foreach net [list $top $bottom] sign {1 -1} {
+        if {$net eq ""} continue
+        set y [expr {$y0 + $sign * ($head + 0.15)}]
+        set left $x0
+        set right $x1
+        if {[dict exists $sides $net]} {
+            set spine [dict get $sides $net]
+            set left [expr {min($left, $spine - 0.5)}]
+            set right [expr {max($right, $spine + 0.5)}]
+            to_spine $net $spine [expr {$y - 0.3}] [expr {$y + 0.3}] 3
+        }
+        rect m3 $left [expr {$y - 0.4}] $right [expr {$y + 0.4}]
+    }
+
+    # tie strips, shared with the next row of a well
+    set strip [expr {$w / 2.0 + 1.5}]
+    foreach y [list [expr {$y0 + $strip}] [expr {$y0 - $strip}]] {
+        tie $tapkind $x0 [expr {$y - 0.3}] $x1 [expr {$y + 0.3}]
+        if {[dict exists $sides $tapnet]} {
+            set spine [dict get $sides $tapnet]
+            rect m1 [expr {min($x0, $spine - 0.5)}] [expr {$y - 0.2}] [expr {max($x1, $spine + 0.5)}] [expr {$y + 0.2}]
+            to_spine $tapnet $spine [expr {$y - 0.1}] [expr {$y + 0.1}] 1
+        }
+    }
+
+    return [list [expr {$x0 - 0.5}] [expr {$y0 - $strip - 0.3}] [expr {$x1 + 0.5}] [expr {$y0 + $strip + 0.3}]]
+}
+
+# n-well 1 um around the boxes of its rows; returns the well's box
+proc well {args} {
+    lassign [lindex $args 0] x1 y1 x2 y2
+    foreach box $args {
+        lassign $box left bottom right top
+        set x1 [expr {min($x1, $left)}]
+        set y1 [expr {min($y1, $bottom)}]
+        set x2 [expr {max($x2, $right)}]
+        set y2 [expr {max($y2, $top)}]
+    }
+    set box [list [expr {$x1 - 1.0}] [expr {$y1 - 1.0}] [expr {$x2 + 1.0}] [expr {$y2 + 1.0}]]
+    rect nwell {*}$box
+    return $box
+}
+
+# next row above a cursor, 3 um clear of the last one (and of its well)
+proc stacked {cursor_name type w l x0 args} {
+    upvar $cursor_name cursor
+    set margin [expr {$type eq "sg13_hv_pmos" ? 1.0 : 0.0}]
+    set y0 [expr {$cursor + $margin + $w / 2.0 + 1.8}]
+    set box [row $type $w $l $x0 $y0 {*}$args]
+    set cursor [expr {$y0 + $w / 2.0 + 1.8 + $margin + 3.0}]
+    return $box
+}
+
+# unit letters of a common-centroid row: ABBA repeated, reversed on odd rows
+proc centroid {units reversed} {
+    set letters {}
+    for {set unit 0} {$unit < $units} {incr unit} {
+        lappend letters [string index ABBA [expr {$unit % 4}]]
+    }
+    return [expr {$reversed ? [lreverse $letters] : $letters}]
+}
+
+# columns and gates of a row of two-finger units (source, drain, source) with a
+# shorted dummy at each end
+proc pair_row {source letters drain_a gate_a drain_b gate_b} {
+    set columns [list $source $source]
+    set gates [list ""]
+    foreach letter $letters {
+        set drain [expr {$letter eq "A" ? $drain_a : $drain_b}]
+        set gate [expr {$letter eq "A" ? $gate_a : $gate_b}]
+        lappend columns $drain $source
+        lappend gates $gate $gate
+    }
+    lappend columns $source
+    lappend gates ""
+    return [list $columns $gates]
+}
+
+# Metal2 stub from a load segment's end contact out to level, where it drops a via2
+# onto a Metal3 track, or a via1 onto the substrate ring
+proc stub {x centre pad side level onto} {
+    set from [expr {$centre + $side * $pad}]
+    set to [expr {$centre + $side * $level}]
+    rect m2 [expr {$x - 0.5}] [expr {min($from, $to) - 0.4}] [expr {$x + 0.5}] [expr {max($from, $to) + 0.4}]
+    if {$onto eq "ring"} {
+        rect via1 [expr {$x - 0.3}] [expr {$to - 0.1}] [expr {$x + 0.3}] [expr {$to + 0.1}]
+    } else {
+        rect via2 [expr {$x - 0.3}] [expr {$to - 0.3}] [expr {$x + 0.3}] [expr {$to + 0.3}]
+    }
+}
+
+# Loads: both rppd strings in equal segments, interdigitated ABAB with a shorted dummy
+# at each end, in a substrate ring on VSS. The array is centred under x = centre, kept
+# right of the spines at x < 0, with its top tracks just below y = top. Segments of a
+# string are joined alternately at the bottom and the top, string A on the inner Metal3
+# track and string B on the outer one.
+proc loads {centre top gp_spine gn_spine vss_spine} {
+    global load_w load_l load_segments
+    set length [snap [expr {double($load_l) / $load_segments}]]
+    set count [expr {2 * $load_segments + 2}]
+    set pitch [expr {$load_w + 0.48}]
+    set half_width [expr {($count * $pitch - 0.48) / 2.0}]
+    # the generator ends the poly 0.43 um and centres the contact 0.24 um past the body
+    set poly_end [expr {$length / 2.0 + 0.43}]
+    set pad [expr {$length / 2.0 + 0.24}]
+    set ring_x [expr {$half_width + 2.0}]
+    set ring_y [expr {$poly_end + 2.0}]
+    set cx [expr {max($centre, $ring_x + 1.0)}]
+    set cy [expr {$top - $ring_y - 6.5}]
+
+    set name [string map {. p} "core_rppd_w${load_w}_l${length}_nx${count}"]
+    cellname create $name
+    load $name
+    set params [dict create w $load_w l $length nx $count bar 0 guard 0 doports 0]
+    sg13g2::rppd_draw [dict merge [sg13g2::rppd_defaults] $params]
+    # Magic writes rppd without EXTBlock, so it goes in as a mask hint over the array
+    units microns
+    property MASKHINTS_EXTBLOCK [list [expr {-$half_width - 0.18}] [expr {-$poly_end - 0.18}] \
+        [expr {$half_width + 0.18}] [expr {$poly_end + 0.18}]]
+    units internal
+    load core
+    place $name $cx $cy
+
+    # substrate ring, out to the VSS spine
+    foreach sign {1 -1} {
+        set y [expr {$cy + $sign * $ring_y}]
+        set edge [expr {$cx + $sign * $ring_x}]
+        tie p [expr {$cx - $ring_x - 0.3}] [expr {$y - 0.3}] [expr {$cx + $ring_x + 0.3}] [expr {$y + 0.3}]
+        # side contacts stop short of the corners to keep their spacing to the top and bottom rows
+        tie p [expr {$edge - 0.3}] [expr {$cy - $ring_y + 0.3}] [expr {$edge + 0.3}] [expr {$cy + $ring_y - 0.3}]
+        rect m1 [expr {$edge - 0.2}] [expr {$cy - $ring_y}] [expr {$edge + 0.2}] [expr {$cy + $ring_y}]
+    }
+    rect m1 [expr {$vss_spine - 0.5}] [expr {$cy - 0.2}] [expr {$cx - $ring_x}] [expr {$cy + 0.2}]
+    to_spine VSS $vss_spine [expr {$cy - 0.1}] [expr {$cy + 0.1}] 1
+
+    set track(A) [expr {$ring_y + 1.5}]
+    set track(B) [expr {$ring_y + 3.0}]
+    set track(GP) [expr {$ring_y + 4.5}]
+    set track(GN) [expr {$ring_y + 6.0}]
+    for {set index 0} {$index < $count} {incr index} {
+        set segment_x($index) [expr {$cx + ($index - ($count - 1) / 2.0) * $pitch}]
+    }
+
+    # dummies, both ends on VSS
+    foreach index [list 0 [expr {$count - 1}]] {
+        stub $segment_x($index) $cy $pad 1 $ring_y ring
+        stub $segment_x($index) $cy $pad -1 $ring_y ring
+    }
+
+    foreach string {A B} first {1 2} terminal {GP GN} spine [list $gp_spine $gn_spine] {
+        set positions {}
+        for {set segment 0} {$segment < $load_segments} {incr segment} {
+            lappend positions [expr {$first + 2 * $segment}]
+        }
+
+        # terminal on the first segment's top, the last segment's free end on VSS
+        set here $segment_x([lindex $positions 0])
+        set y [expr {$cy + $track($terminal)}]
+        stub $here $cy $pad 1 $track($terminal) track
+        rect m3 [expr {min($spine, $here) - 0.5}] [expr {$y - 0.5}] [expr {max($spine, $here) + 0.5}] [expr {$y + 0.5}]
+        to_spine $terminal $spine [expr {$y - 0.3}] [expr {$y + 0.3}] 3
+        stub $segment_x([lindex $positions end]) $cy $pad [expr {$load_segments % 2 ? -1 : 1}] $ring_y ring
+
+        # links, the first at the bottom
+        for {set segment 0} {$segment < $load_segments - 1} {incr segment} {
+            set side [expr {$segment % 2 ? 1 : -1}]
+            set left $segment_x([lindex $positions $segment])
+            set right $segment_x([lindex $positions [expr {$segment + 1}]])
+            stub $left $cy $pad $side $track($string) track
+            stub $right $cy $pad $side $track($string) track
+            set y [expr {$cy + $side * $track($string)}]
+            rect m3 [expr {$left - 0.5}] [expr {$y - 0.5}] [expr {$right + 0.5}] [expr {$y + 0.5}]
+        }
+    }
+}
+
+# Metal5 tracks of the channel, bottom up; returns them and the channel's top
+proc channel {bottom nets} {
+    set tracks [dict create]
+    set y $bottom
+    foreach net $nets {
+        set width [expr {$net in {VDD VSS} ? 2.0 : 1.0}]
+        dict set tracks $net [list [expr {$y + $width / 2.0}] $width]
+        set y [expr {$y + $width + 1.5}]
+    }
+    return [list $tracks $y]
+}
+
+# spines with a via4 onto their track, tracks from their first to their last spine,
+# port labels on the tracks
+proc finish {tracks ports} {
+    global spines
+    set drawn {}
+    dict for {key ys} $spines {
+        lassign $key net x
+        lassign [dict get $tracks $net] track width
+        lappend ys $track
+        set low [expr {[tcl::mathfunc::min {*}$ys] - 0.4}]
+        set high [expr {[tcl::mathfunc::max {*}$ys] + 0.4}]
+        foreach other $drawn {
+            lassign $other other_net other_x other_low other_high
+            set overlap [expr {$low < $other_high + 0.5 && $other_low < $high + 0.5}]
+            if {$other_net ne $net && abs($other_x - $x) < 2.0 && $overlap} {
+                error "spine of $net at x = $x runs into the spine of $other_net at x = $other_x"
+            }
+        }
+        lappend drawn [list $net $x $low $high]
+        rect m4 [expr {$x - 0.6}] $low [expr {$x + 0.6}] $high
+        stack 4 5 [expr {$x - 0.3}] [expr {$track - 0.3}] [expr {$x + 0.3}] [expr {$track + 0.3}]
+        dict lappend ends $net $x
+    }
+    dict for {net xs} $ends {
+        lassign [dict get $tracks $net] track width
+        set left [expr {[tcl::mathfunc::min {*}$xs] - 0.6}]
+        set right [expr {[tcl::mathfunc::max {*}$xs] + 0.6}]
+        rect m5 $left [expr {$track - $width / 2.0}] $right [expr {$track + $width / 2.0}]
+        if {$net in $ports} {
+            rect m5 $left [expr {$track - 0.3}] [expr {$left + 1.2}] [expr {$track + 0.3}]
+            label $net c m5
+            select area label
+            port make
+            select clear
+        }
+    }
+    foreach net $ports {
+        if {![dict exists $ends $net]} {error "port $net reaches no spine"}
+    }
+}
+
+# Attenuator: the triode pair shares a well on VDD over the saturated devices, each in
+# its own well on its source; the two sides mirror each other about the middle.
+proc attenuator {x y triode_w saturated_w inp inn outp outn} {
+    set left [spines_at [expr {$x + 1.0}] 2.5 VSS $outp $inp VDD $outn $inn]
+    set rows [expr {$x + 16.0}]
+    set right_row [expr {$rows + [pitch 6] + 5.0}]
+    set right [spines_at [expr {$right_row + [pitch 6] + 3.0}] 2.5 $outn $inn VSS]
+    set y0 [expr {$y + 1.0 + $saturated_w / 2.0 + 1.8}]
+    set saturated_p [well [row sg13_hv_pmos $saturated_w 6 $rows $y0 [list VSS $outp] [list $inp] \
+        [list $outp VSS] $inp "" n $outp $left]]
+    well [row sg13_hv_pmos $saturated_w 6 $right_row $y0 [list $outn VSS] [list $inn] \
+        [list $outn VSS] $inn "" n $outn $right]
+    set cursor [expr {[lindex $saturated_p 3] + 3.0}]
+    well [stacked cursor sg13_hv_pmos $triode_w 6 $rows [list $outp VDD $outn] [list $inp $inn] \
+        [list $outp VDD $outn] $inp $inn n VDD $left]
+    return [expr {[dict get $right VSS] + 3.0}]
+}
+
+# Level shifter: the sink pair (ABBA, dummies at the ends) under the follower pair,
+# both in the substrate between ties on VSS
+proc shifter {x y follower_w follower_columns follower_gates inp inn outp outn} {
+    set sides [spines_at [expr {$x + 1.0}] 2.5 VSS NB $outp $outn VDD $inp $inn]
+    set rows [expr {$x + 19.0}]
+    set cursor $y
+    stacked cursor sg13_hv_nmos 4 2 $rows [list VSS VSS $outp VSS $outn VSS $outn VSS $outp VSS VSS] \
+        [list "" NB NB NB NB NB NB NB NB ""] [list $outp VSS $outn] NB "" p VSS $sides
+    stacked cursor sg13_hv_nmos $follower_w 2 $rows $follower_columns $follower_gates \
+        [list $outp VDD $outn] $inp $inn p VSS $sides
+    return [expr {$rows + 10 * [pitch 2] + 4.0}]
+}
+
+# Tail: the current source in a well on VDD under the carrier pair, common-centroid
+# with dummies in its own well on TAIL
+proc tail {x y} {
+    set sides [spines_at [expr {$x + 1.0}] 2.5 VDD PB TAIL SA SB YP YN]
+    set rows [expr {$x + 19.0}]
+    set cursor $y
+    set columns [list VDD]
+    set gates {}
+    for {set finger 0} {$finger < 10} {incr finger} {
+        lappend columns [expr {$finger % 2 ? "VDD" : "TAIL"}]
+        lappend gates PB
+    }
+    well [stacked cursor sg13_hv_pmos 8 2 $rows $columns $gates [list VDD TAIL] PB "" n VDD $sides]
+    lassign [pair_row TAIL [centroid 12 0] SA YP SB YN] columns gates
+    well [stacked cursor sg13_hv_pmos 10 2 $rows $columns $gates [list SA TAIL SB] YP YN n TAIL $sides]
+    return [expr {$rows + 26 * [pitch 2] + 4.0}]
+}
+
+proc draw {} {
+    global quad_fingers quad_rows output
+
+    # Quad: each pair in its own well on its common source, rows of two-finger units in
+    # ABBA order, reversed on every other row, so both devices of a pair share a centroid.
+    set units [expr {$quad_fingers / $quad_rows}]
+    if {$units * $quad_rows != $quad_fingers || $units % 2 || ($units % 4 && $quad_rows % 2)} {
+        error "$quad_fingers fingers in $quad_rows rows give no common centroid"
+    }
+    set length [expr {(2 * $units + 2) * [pitch 10]}]
+    set left [spines_at -3.0 -2.5 SB SA GP GN VSS]
+    set right [spines_at [expr {$length + 3.0}] 2.5 XP XN]
+    # XMQ1 and XMQ2 on SA, then XMQ3 and XMQ4 on SB with their drains crossed
+    set y 0.0
+    foreach {source drain_a drain_b} {SA GP GN SB GN GP} {
+        set boxes {}
+        for {set index 0} {$index < $quad_rows} {incr index} {
+            lassign [pair_row $source [centroid $units [expr {$index % 2}]] $drain_a XP $drain_b XN] columns gates
+            set sides [dict merge [dict filter $left key $source GP GN] $right]
+            lappend boxes [row sg13_hv_pmos 10 10 0.0 $y $columns $gates [list GP $source GN] XP XN n $source $sides]
+            # rows of a well share their tie strips
+            set y [expr {$y + 13.0}]
+        }
+        set box [well {*}$boxes]
+        # 8 um more between the two wells, which are on different nets (NW.b1)
+        set y [expr {$y + 8.0}]
+    }
+    set quad_top [lindex $box 3]
+
+    # loads under the quad, next to its drain spines
+    loads [expr {$length / 2.0}] -9.0 [dict get $left GP] [dict get $left GN] [dict get $left VSS]
+
+    # channel over the quad, then the small blocks from the left: Y path, tail, X path
+    set nets {GN GP SA SB XP XN VSS TAIL YP YN NB VDD PB XAP XAN YAP YAN AOP AON CARP CARN}
+    lassign [channel [expr {$quad_top + 3.0}] $nets] tracks top
+    set x -70.0
+    set y [expr {$top + 3.0}]
+    set x [attenuator $x $y 8.9 4 CARP CARN YAP YAN]
+    # 22 um in three fingers of 7.33 um, on the 10 nm grid
+    set x [shifter $x $y 7.33 {YP VDD YN VDD YP VDD YN} {YAP YAN YAN YAP YAP YAN} YAP YAN YP YN]
+    set x [tail $x $y]
+    set x [attenuator $x $y 3.9 8 AOP AON XAP XAN]
+    set x [shifter $x $y 3 {XP VDD XN} {XAP XAN} XAP XAN XP XN]
+
+    finish $tracks {VDD VSS AOP AON CARP CARN GP GN NB PB}
+
+    file mkdir [file dirname $output]
+    gds write $output
+}
+
+drc off
+cellname create core
+load core
+if {[catch draw message]} {
+    puts stderr "layout/core.tcl: $message"
+    exit 1
+}
+quit -noprompt
