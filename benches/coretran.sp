@@ -4,7 +4,13 @@
 
 vdd vdd 0 {vdd}
 
-xbias vdd 0 nb pb bias
+* The core alone: its NB and PB mirror gates are held by diodes of the bias
+* block's sizes carrying that block's 10 uA, so the core's bench needs no
+* undrawn cell.
+inb vdd nb 10u
+xnb nb nb 0 0 sg13_hv_nmos w=4u l=2u ng=1
+ipb pb 0 10u
+xpb pb pb vdd vdd sg13_hv_pmos w=8u l=2u ng=1
 
 * The X input is the bridge signal as the PGA delivers it, a sine in phase with the
 * carrier whose amplitude is stepped. A DC level at X would average to zero against it.
@@ -23,8 +29,8 @@ xdut vdd 0 aop aon carp carn gp gn nb pb core
 
 * filter input resistors to the virtual ground
 vvg vg 0 0.6
-xrgp gp vg 0 rhigh w=1u l=147u b=0
-xrgn gn vg 0 rhigh w=1u l=147u b=0
+xrgp gp vg 0 rhigh w=4u l=690u b=0
+xrgn gn vg 0 rhigh w=4u l=690u b=0
 
 .control
 set strict_errorhandling

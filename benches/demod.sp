@@ -30,11 +30,16 @@ set strict_errorhandling
 optran 1 1 1 0 0 0
 set wr_vecnames
 set wr_singlescale
-save out ref
+save out ref xfix.ep xfix.en
 
 tran 0.4u 18.8m 0 0.4u
 let reading = v(out) - v(ref)
 wrdata demod_hi.dat reading
+
+* excitation at the bridge, peak from the rms of 20 whole cycles
+meas tran excitation_rms rms v(xfix.ep,xfix.en) from=0.2m to=0.6m
+let excitation_v = sqrt(2) * excitation_rms
+print excitation_v
 
 alterparam rng=0
 alterparam fs=0.02

@@ -3,11 +3,14 @@
 * imbalance d (volts read as a ratio): BP - BN = d (EP - EN).
 .subckt kdfixture BP BN CARP CARN DCTL vcm=1.2 vexc=1.0 held=0 fc=50k
 
-* The sources are raised by the drop across their 50 ohm into the 0.98 kohm
-* bridge, so vexc arrives at EP - EN. held=1 parks the excitation at its peak.
-.param vsrc={vexc*(980+100)/980}
-vexp exps 0 dc {vcm + held*vsrc/2} sin({vcm + held*vsrc/2} {(1-held)*vsrc/2} {fc})
-vexn exns 0 dc {vcm - held*vsrc/2} sin({vcm - held*vsrc/2} {-(1-held)*vsrc/2} {fc})
+* The arms move from 0.6 to 1.5 kohm over the corners, so each source is raised
+* by the drop across its 50 ohm into the bridge as it is at this corner. A spare
+* arm at 0.5 mA reads the bridge resistance, 0.5 V a kohm. held=1 parks the
+* excitation at its peak.
+iarm 0 rarm 0.5m
+xarm0 rarm 0 0 rhigh w=20u l=14.3u mm_ok=0
+bexp exps 0 v = ({vcm}) + ({vexc}) / 2 * (v(rarm) + 0.05) / v(rarm) * ({held} + (1 - {held}) * sin(2 * pi * {fc} * time))
+bexn exns 0 v = ({vcm}) - ({vexc}) / 2 * (v(rarm) + 0.05) / v(rarm) * ({held} + (1 - {held}) * sin(2 * pi * {fc} * time))
 rexp exps ep 50
 rexn exns en 50
 
