@@ -4,7 +4,11 @@ Design review
 The plan was reviewed before design work by reading the requirements and the
 plan and working concrete cases through it. A second reading of the plan found
 four more cases (R1 to R4), each of which was then simulated on the channel as
-built. The table gives the failing case, its severity, what was done and the
+built. A review of the first channel (C1 to C5) read its netlists, benches and a
+full sign-off run. The repairs of C1 to C4 changed the filter, its amplifier and
+the bench, and a fresh reviewer then read only the specification and the changed
+plan (N1 to N3). That review came after the change had been simulated, not
+before it. The table gives the failing case, its severity, what was done and the
 row, bench figure or test that covers it. Rows are those of the signoff
 configuration of the channel, judged at tt, ss_cold, ss_hot and ff_hot.
 
@@ -110,3 +114,67 @@ configuration of the channel, judged at tt, ss_cold, ss_hot and ff_hot.
      - medium
      - The REF divider draws 20 uA. The demod bench also steps to +-110% FS.
      - edge row (readings at +-110% FS against the fitted line), at every corner
+   * - C1
+     - The noise bench read ``.noise`` at the core's output and left the filter
+       out. Read at OUT - REF the channel gave 29.3 nV/rtHz at ss_hot.
+     - high
+     - The bench reads OUT - REF and prints the filter's share
+       (``noise.filter_share_nv``) from the per-device noise parts. Filter arms
+       of 250 kohm with 52 pF, and a filter amplifier with its pair at 60 uA a
+       side in weak inversion (see the failure notes).
+     - noise row at every corner; ``tests/posts.test`` (noise-1 to noise-5)
+   * - C2
+     - The bench bridge took 0.91 V of excitation, so FS was read at 91% of the
+       specified swing.
+     - medium
+     - The sources are raised by 1080/980 for their 50 ohm, and the carrier is
+       taken from the bridge terminals through 1 kohm.
+     - nl_hi, nl_lo and edge at every corner
+   * - C3
+     - 42 um2 feedback units gave a ratio sigma of 0.44% (20 seeds at tt), and
+       no row ran the ratio with mismatch.
+     - medium
+     - Units of 172 um2 (sigma 0.0085 at ss_hot).
+     - ratio_mismatch row (``pgaac.ratio_ac``, 20 seeds, 3 sigma, every corner)
+   * - C4
+     - No bench switched RANGE while the channel ran.
+     - low
+     - The range bench switches RANGE from 1 to 0 and back at +75% of the high
+       range's FS. It missed 2 ms at ss_cold (2.10 ms) until tau went to 0.2 ms.
+     - range_change row (``range.t_switch_ms``) at every corner;
+       ``tests/posts.test`` (range-1 to range-5)
+   * - C5
+     - ``make demo`` wrote over the committed transfer-curve plot.
+     - low
+     - The demo writes under ``build/demo``, and ``make doc-plots`` remakes the
+       committed plots.
+     - ``make demo`` run once on a fresh clone, after which ``git status`` showed
+       no change
+   * - N1
+     - The fixed 1080/980 raise of the excitation sources gives 1.0 V at the
+       bridge only at tt, because the rhigh arms move with corner: 1.032 V at
+       ss_cold and 0.946 V at ff_hot, so readings were 6.5% high and 10.6% low
+       there.
+     - medium
+     - Each source is raised by (Rb + 100 ohm)/Rb with Rb read from a spare arm
+       in the same deck. The bridge and the carrier get 1.000 V at every corner.
+     - excitation row (``demod.excitation_v`` within 0.998 to 1.002 V) at every
+       corner
+   * - N2
+     - By the plan's own scaling, 0.30 of Vy/(2 Vovt) at tt becomes 0.476 at
+       ss_cold, over the 0.45 cap, and an ideal square-law quad then gives 0.40%
+       of nonlinearity against 0.35% budgeted.
+     - low
+     - None needed in the circuit. The built core reads 0.227 at tt and 0.287 at
+       ss_cold, because the tail overdrive does not shrink as far as the plan
+       assumed, and the channel's nonlinearity is 0.14% at ss_cold.
+     - steer and steer_typ rows, nl_hi and nl_lo at ss_cold
+   * - N3
+     - The filter resistors' share of the offset needs arms larger than the plan
+       stated (1 um arms give 0.77% of FS sigma, 0.5 um arms 1.63%).
+     - low
+     - The filter netlist sizes them. The 250 kohm arms are 4 um by 690 um
+       (2760 um2) and the 1 Mohm pieces 2 um by 1350 um, beyond the 2 um and
+       1 um that the review asked for.
+     - offset row (20 seeds at tt) and offset_corners row (20 seeds at each
+       other corner)

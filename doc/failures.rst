@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first transistor-level channel was built
-and simulated, with its cause and the fix that went in. The figures quoted were
+Each entry is a failure met while the channel was built, closed over corners
+and drawn, with its cause and the fix that went in. The figures quoted were
 read from block benches or from ``signoff sim`` runs of the channel benches at
 the corner named.
 
@@ -124,6 +124,56 @@ Offset over 10% of FS at the hot corners
    ff_hot with 5 pF, 69 deg with 7 pF). The hot corners then read -6.6% (ss_hot)
    and -6.7% (ff_hot), from ``signoff sim signoff/kindemod.toml offset``.
 
+Noise read at the output
+------------------------
+
+Noise of 29.3 nV/rtHz at ss_hot
+   Read at OUT - REF instead of at the core's output, the channel missed the
+   25 nV/rtHz row at ss_hot. Per-device noise parts at ss_hot showed 18.7 nV/rtHz
+   from the filter's 1 Mohm input arms and 14.9 nV/rtHz from its amplifier,
+   against 16.9 nV/rtHz for everything ahead of the filter. At 50 kHz the filter
+   passes the signal at about 0.2 while its amplifier's noise sees a gain above 1,
+   and the 4000 um2 input pair's gate capacitance against 15 pF of filter
+   capacitance raised that gain further. The arms went to 250 kohm with 52 pF
+   capacitors, so the arms' share halved and the gate capacitance matters less.
+   The amplifier's pair now runs at 60 uA a side in weak inversion (2000u/2u, the
+   same 4000 um2) with longer, stronger-driven mirror loads, and its output stage
+   at 240 uA. The channel reads 19.4 nV/rtHz at ss_hot, the filter's share about
+   11 of it.
+
+Filter loop margin of 51.5 deg at ff_hot
+   The quieter amplifier has about seven times the first-stage gm. With 25 pF of
+   Miller capacitance and a 1.5 kohm nulling resistor the filter loop crossed at
+   4.2 MHz with 51.5 deg. A 4 kohm resistor moves the zero into the left half
+   plane near the crossing, and the margin is 80 deg or more at every corner.
+
+RANGE switch settling in 2.10 ms at ss_cold
+   Going from range hi to range lo at +75% of the high range's FS, the reading
+   must settle to 1% of a value four times smaller, which takes 5.7 time
+   constants. With tau at 0.367 ms at ss_cold (rhigh and cap_cmim both high and
+   rhigh cold) that was 2.10 ms. The filter capacitors went from 60 to 52 pF, for
+   tau of 0.2 ms at tt and 0.32 ms at ss_cold, and the switch settles in 1.82 ms.
+
+Bench bridge at 0.91 V of excitation
+   The 1.0 V sources dropped 9% across their 50 ohm into the 0.98 kohm bridge,
+   so full scale was read at 91% of the specified swing. A fixed raise of
+   1080/980 was tried first, but the rhigh arms run from 0.59 kohm (ff_hot) to
+   1.43 kohm (ss_cold), so the bridge would have seen 0.95 to 1.03 V. Each
+   source is now raised by (Rb + 100 ohm)/Rb, with Rb read from a spare arm at
+   0.5 mA in the same deck, and the carrier pins are fed from the bridge
+   terminals. Bridge and carrier see 1.000 V peak at every corner, and the demod
+   bench prints it for the excitation row.
+
+Excitation parked at its peak by a parameter expression
+   The first behavioural excitation source wrote ``{held} + {1-held} * sin(...)``.
+   ngspice expands ``{1-held}`` without parentheses, so the line read
+   ``0 + 1 - 0 * sin(...)`` and the bridge sat at DC. Every expanded parameter
+   in a B-source expression now has its own parentheses.
+
+Range ratio sigma of 0.44% from 42 um2 feedback units
+   20 seeds at tt gave a ratio sigma of 0.0174 with 2 um by 21 um units. The
+   units are 4 um by 43 um (172 um2) and the sigma is 0.0085, 3 sigma of 0.64%.
+
 Testbenches
 -----------
 
@@ -137,3 +187,18 @@ ngspice control-language traps
    and a word such as ``name_$range.dat`` is read as the variable ``range.dat``.
    The measurements moved to Tcl post scripts, and ``wrdata`` files carry no
    extension.
+
+Core operating point after extraction
+   The extracted core has its devices split into fingers and renumbered (X0 to
+   X353), so the core bench's probes of device currents, gm and Vdsat by
+   schematic name have nothing to read there. The bench now holds a replica of each device it reads (tail pair,
+   quad, Y triode devices) at its original's terminal voltages, taken from the
+   core's nets, and reads the replica. On the schematic both ways agree to four
+   digits.
+
+Start-up fault read as a crash
+   With the start-up pull-up planted as one device, the start-up branch never
+   falls under 1 uA, and the post script stopped with an error instead of giving
+   a figure, so the row was reported as not measured rather than missed. A run that ends outside the band now reports its whole length after
+   the ramp with ``settled_fast`` or ``settled_slow`` at 0, which fails the
+   startup row as a measurement.
