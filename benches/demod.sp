@@ -37,7 +37,8 @@ let reading = v(out) - v(ref)
 wrdata demod_hi.dat reading
 
 * excitation at the bridge, peak from the rms of 20 whole cycles
-meas tran excitation_rms rms v(xfix.ep,xfix.en) from=0.2m to=0.6m
+let excitation = v(xfix.ep) - v(xfix.en)
+meas tran excitation_rms rms excitation from=0.2m to=0.6m
 let excitation_v = sqrt(2) * excitation_rms
 print excitation_v
 

@@ -5,12 +5,12 @@
 
 * The arms move from 0.6 to 1.5 kohm over the corners, so each source is raised
 * by the drop across its 50 ohm into the bridge as it is at this corner. A spare
-* arm at 0.5 mA reads the bridge resistance, 0.5 V a kohm. held=1 parks the
-* excitation at its peak.
+* arm at 0.5 mA reads the bridge resistance, 0.5 V a kohm, floored at 0.2 kohm
+* for the operating-point iterations. held=1 parks the excitation at its peak.
 iarm 0 rarm 0.5m
 xarm0 rarm 0 0 rhigh w=20u l=14.3u mm_ok=0
-bexp exps 0 v = ({vcm}) + ({vexc}) / 2 * (v(rarm) + 0.05) / v(rarm) * ({held} + (1 - {held}) * sin(2 * pi * {fc} * time))
-bexn exns 0 v = ({vcm}) - ({vexc}) / 2 * (v(rarm) + 0.05) / v(rarm) * ({held} + (1 - {held}) * sin(2 * pi * {fc} * time))
+bexp exps 0 v = ({vcm}) + ({vexc}) / 2 * (v(rarm) + 0.05) / max(v(rarm), 0.1) * ({held} + (1 - {held}) * sin(2 * pi * {fc} * time))
+bexn exns 0 v = ({vcm}) - ({vexc}) / 2 * (v(rarm) + 0.05) / max(v(rarm), 0.1) * ({held} + (1 - {held}) * sin(2 * pi * {fc} * time))
 rexp exps ep 50
 rexn exns en 50
 
