@@ -51,7 +51,8 @@ crossings: layout extracted
 
 # the committed plots, remade
 doc-plots: demo
-	cp build/demo/demod_tt.png doc/demod_tt.png
+	tclsh doc/plot_demod.tcl build/demo/spec/demod/tt doc/demod_tt.png \
+		"kindemod demodulated reading at tt, signoff sim on commit $$(git rev-parse --short HEAD)"
 
 tools-plot:
 	@command -v gnuplot >/dev/null || { apt-get update -qq && apt-get install -y -qq gnuplot-nox; }
