@@ -6,7 +6,7 @@ kindemod is a synchronous-demodulating front end for AC-excited resistive bridge
 40 and 10 (RANGE pin) feeds two differential active attenuators and source-follower
 level shifters into a four-quadrant PMOS Gilbert cell, which multiplies the bridge
 signal by the 50 kHz carrier. An active-RC low-pass turns the product into a DC
-reading OUT - REF of about +0.68 V at +FS in either range at tt.
+reading OUT - REF of about +0.72 V at +FS in either range at tt.
 
 The multiplier follows Qin and Geiger, "A +-5-V CMOS Analog Multiplier" (IEEE
 Journal of Solid-State Circuits, 1987), sections II.A to II.C: each attenuator is a
@@ -29,61 +29,128 @@ CARP, CARN ------------------------------------>[ atten Y ]-->[ lshift Y ]--YP, 
 |---|---|
 | VDD, VSS | single supply, 3.0 to 3.6 V |
 | INP, INN | bridge outputs, carrier-modulated, common mode about 1.2 V, 1 kohm into each virtual ground |
-| CARP, CARN | carrier, 50 kHz sine of 1.0 V peak differential about 0.9 to 1.4 V, gates only |
+| CARP, CARN | carrier, 50 kHz sine of 1.0 V peak differential about 0.9 to 1.4 V, gates only; the testbenches take it from the bridge's excitation terminals |
 | RANGE | CMOS input, 1 selects gain 40 (FS +-5 mV), 0 selects gain 10 (FS +-20 mV) |
 | OUT, REF | reading OUT - REF; REF is VDD/2 from a 20 uA rhigh divider; OUT drives 50 kohm and 20 pF |
 
 ## Results
 
 The table gives the worst figure over the locked corners (tt 3.3 V 27 C, ss_cold
-3.0 V -40 C, ss_hot 3.0 V 125 C, ff_hot 3.6 V 125 C), all from the schematic with
-estimated wire loads, as printed by `signoff run signoff/kindemod.toml` on commit
-bb16d98 (2026-12-24, verdict SIGNOFF OPEN). The core is not drawn yet, so the
-rows that the specification reads on the extracted core are read on its schematic.
+3.0 V -40 C, ss_hot 3.0 V 125 C, ff_hot 3.6 V 125 C), as printed by `make signoff`
+(`signoff run` on `signoff/kindemod.toml` and `signoff/core.toml`) on commit
+60ba304 (2026-12-25). The verdicts were SIGNOFF PASS for the core and SIGNOFF OPEN
+for the channel, whose only failing item is the pending model_gain row.
 
-| row | limit | worst | unit | where | status |
+In the channel every bench simulates the core as extracted from its layout
+(Magic's capacitance extraction, parallel fingers merged), and the other blocks
+from their schematics with estimated wire loads. signoff prints these rows as
+"on the schematic", because the other blocks are not drawn. The core row is read
+on the core's own extraction, finger by finger.
+
+| row | limit | worst | unit | where | read on |
 |---|---|---|---|---|---|
-| nl_hi | at most 1 | 0.1156 | % | ss_cold | met on the schematic |
-| nl_lo | at most 1 | 0.1163 | % | ss_cold | met on the schematic |
-| noise | at most 25 | 16.572 | nV/rtHz | ss_hot | met on the schematic |
-| ratio | at least 3.92, at most 4.08 | 3.983 |  | ss_hot | met on the schematic |
-| offset | at least -10, at most 10 | -4.0455 | % | tt, 3sigma of 20 samples | met on the schematic |
-| settle_hi | at most 2 | 1.7536 | ms | ss_cold | met on the schematic |
-| settle_lo | at most 2 | 1.7536 | ms | ss_cold | met on the schematic |
-| idd | at most 2.4 | 1.491 | mA | tt | met on the schematic |
-| model_gain | at least -2, at most 2 | none | % | none | not built yet (pending) |
-| pm_hi | at least 50 | 84.77 | deg | ss_cold | met on the schematic |
-| pm_lo | at least 50 | 73.84 | deg | ss_cold | met on the schematic |
-| pm_cm | at least 50 | 75.13 | deg | ss_cold | met on the schematic |
-| pm_lpf | at least 50 | 69.16 | deg | ff_hot | met on the schematic |
-| startup | at most 20 | 4.49 | us | ss_hot | met on the schematic |
-| function_typ | at least 0.96, at most 1.44 | 1.0187 | V | tt | met on the schematic |
-| function_all | at least 0.5, at most 2 | 0.6295 | V | ss_hot | met on the schematic |
-| nl_hi_stretch | at most 0.5 | 0.1156 | % | ss_cold | met on the schematic (stretch) |
-| nl_lo_stretch | at most 0.5 | 0.1163 | % | ss_cold | met on the schematic (stretch) |
-| noise_stretch | at most 15 | 16.572 | nV/rtHz | ss_hot | missed on the schematic (stretch) |
-| edge | at most 5 | 0.765 | % | ss_cold | met on the schematic |
-| steer | at most 0.45 | 0.28673 |  | ss_cold | met on the schematic |
-| steer_typ | at most 0.3 | 0.22741 |  | tt | met on the schematic |
-| tail_headroom | at least 1.414 | 2.0886 |  | ss_hot | met on the schematic |
-| core_nl | at most 0.65 | 0.1272 | % | ss_cold | met on the schematic |
-| ratio_pga | at least 3.92, at most 4.08 | 4.0057 |  | ss_cold | met on the schematic |
-| out_swing | at least 2.8 | 2.9055 | V | ss_hot | met on the schematic |
-| tau | at most 0.43 | 0.37861 | ms | ss_cold | met on the schematic |
-| offset_corners | at least -10, at most 10 | -6.6587 | % | ff_hot, 3sigma of 20 samples | met on the schematic |
+| nl_hi | at most 1 | 0.131 | % | ss_cold | extracted core |
+| nl_lo | at most 1 | 0.131 | % | ss_cold | extracted core |
+| noise | at most 25 | 19.3 | nV/rtHz | ss_hot | extracted core |
+| ratio | 3.92 to 4.08 | 3.983 |  | ss_hot | extracted core |
+| offset | -10 to 10 | -3.09 | % | tt, 3 sigma of 20 seeds | extracted core |
+| settle_hi | at most 2 | 1.471 | ms | ss_cold | extracted core |
+| settle_lo | at most 2 | 1.471 | ms | ss_cold | extracted core |
+| idd | at most 2.4 | 1.706 | mA | tt | extracted core |
+| model_gain | -2 to 2 | none | % | none | not built yet (pending) |
+| pm_hi | at least 50 | 84.4 | deg | ss_cold | extracted core |
+| pm_lo | at least 50 | 73.8 | deg | ss_cold | extracted core |
+| pm_cm | at least 50 | 75.8 | deg | ss_cold | extracted core |
+| pm_lpf | at least 50 | 80.6 | deg | ff_hot | extracted core |
+| startup | at most 20 | 5.38 | us | ss_hot | extracted core |
+| function_typ | 0.96 to 1.44 | 1.085 | V | tt | extracted core |
+| function_all | 0.5 to 2 | 0.668 | V | ss_hot | extracted core |
+| nl_hi_stretch | at most 0.5 | 0.131 | % | ss_cold | extracted core (stretch, met) |
+| nl_lo_stretch | at most 0.5 | 0.131 | % | ss_cold | extracted core (stretch, met) |
+| noise_stretch | at most 15 | 19.3 | nV/rtHz | ss_hot | extracted core (stretch, missed) |
+| edge | at most 5 | 0.804 | % | ss_cold | extracted core |
+| excitation | 0.998 to 1.002 | 1.000 | V | every corner | bench |
+| steer | at most 0.45 | 0.287 |  | ss_cold | extracted core |
+| steer_typ | at most 0.3 | 0.227 |  | tt | extracted core |
+| tail_headroom | at least 1.414 | 2.088 |  | ss_hot | extracted core |
+| ratio_pga | 3.92 to 4.08 | 4.006 |  | ss_cold | schematic (amplifier alone) |
+| ratio_mismatch | 3.92 to 4.08 | 4.034 |  | ss_cold, 3 sigma of 20 seeds | schematic (amplifier alone) |
+| out_swing | at least 2.8 | 2.953 | V | ss_hot | schematic (filter alone) |
+| tau | at most 0.43 | 0.317 | ms | ss_cold | schematic (filter alone) |
+| offset_corners | -10 to 10 | -5.68 | % | ss_hot, 3 sigma of 20 seeds | extracted core |
+| range_change | at most 2 | 1.822 | ms | ss_cold | extracted core |
+| core_nl | at most 0.65 | 0.116 | % | ss_cold | extracted core alone |
 
-Noise is a `.noise` estimate with the carrier and excitation held at their peak,
-because ngspice has no periodic noise analysis. The stretch rows are printed and
-gate nothing: nonlinearity meets 0.5%, and noise misses 15 nV/rtHz at ss_hot.
+The rows from edge on are the project's own. Noise is a `.noise` estimate at
+OUT - REF with the carrier and excitation held at their peak, because ngspice has
+no periodic noise analysis. At ss_hot the filter's share of it is 9.5 nV/rtHz
+and the front end's 16.8 nV/rtHz (`noise.filter_share_nv`). The stretch rows are
+printed and gate nothing: nonlinearity meets 0.5%, and noise misses 15 nV/rtHz.
 
 ![Demodulated transfer curve at tt](doc/demod_tt.png)
+
+## The drawn core
+
+The core (both attenuators, both level shifters, the Gilbert cell and its rppd
+loads) is drawn by `layout/core.tcl`, which Magic runs from `make layout`. Every
+device comes from the kit's Magic generators, and the wiring is painted by the
+script. The cell is 304 um by 328 um (99,765 um2).
+
+| block | placement |
+|---|---|
+| quad | each pair in its own n-well on its common source (SA, SB), six rows of ten two-finger units per well in ABBA order, reversed on every other row, shorted dummies at the row ends, tie strips between rows |
+| tail pair | one ABBA row with dummies in its own well on TAIL |
+| loads | eight 10 um by 52.75 um segments a side, interdigitated ABAB with a dummy at each end, inside a substrate ring |
+| attenuators, level shifters | each pair mirror-symmetric, the sink pairs ABBA with dummies |
+
+`signoff run signoff/core.toml` finds no DRC error in the kit's deck, matches
+the layout to the schematic in netgen, and reads the core row on the
+extraction. A planted layout slip (the second quad pair given the first pair's
+drains) is caught by LVS. The channel's configuration simulates the same
+extraction with its parallel fingers merged by `layout/merge_fingers.tcl`
+(336 fingers into 27 devices), which signoff checks against the schematic
+before it uses it.
+
+![Core layout](doc/core_layout.png)
+
+### Own layout rule checks
+
+`make rules` measures two of the kit's rules on the core in plain Tcl
+(`rules/check.tcl`), apart from the kit's DRC. It reads the GDS, flattens every
+reference and works on the merged layers.
+
+| rule | what is measured |
+|---|---|
+| LU.b | every N+ area (Activ not under pSD or nSD block, outside NWell and PWell block) has each of its points within 20 um, Euclidean, of a substrate tie (Activ under pSD in the same PWell) |
+| M1.e, M1.f | 0.22 um beside Metal1 wider than 0.3 um over a run above 1 um, 0.6 um where width and run pass 10 um |
+| M2.e to M5.e, M2.f to M5.f | 0.24 um beside Metal2 to Metal5 wider than 0.39 um over a run above 1 um, 0.6 um where width and run pass 10 um |
+| TM2.bR | 5 um beside TopMetal2 wider than 5 um over a run above 50 um |
+
+It prints `lu_b_violations`, `lu_b_worst_um` (the largest distance from an N+
+point to its nearest tie) and `wide_metal_violations`, lists each violation with
+its place, and exits non-zero on a violation or on input it can't read. On the
+core it finds no violation, with the farthest N+ point 4.87 um from a tie. It
+is stricter than the kit's deck in two places: the deck grows ties by 20 um
+octagons and flags only an N+ area that no grown tie touches, and it misses a
+gap whose far side is wide too.
+
+## Crossings
+
+`make crossings` runs every channel and block bench once, without mismatch, at
+the crossings that the specification's ranges allow: ff at 3.6 V and -40 C, ff
+at 3.0 V and 125 C, ss at 3.6 V at both temperatures, and tt, ss and ff with res
+and cap at the extreme opposite to the transistors. `doc/crossings.tcl` writes
+the results to `doc/crossings.rst`, which names its run.
 
 ## Open items
 
 Everything not met or not built yet is listed in `signoff/pending`, which CI
-prints: the Verilog-A model and its row (model_gain), the core's layout with its
-DRC, LVS and extraction, the planted faults, the own checks of two layout rules,
-the channel runs at the crossings and the datasheet.
+prints: the Verilog-A model with its row (model_gain) and the Miller-capacitor
+fault that waits for it, the datasheet, the state of the crossings, the X-to-Y
+gap's reliance on a follower overdrive, the start-up bench's probes by device
+name, and two findings on the kit's own DRC deck and extraction. The design has
+no logic, because RANGE is a static pin into transistor inverters, so the logic
+checks have nothing to judge.
 
 ## Tools
 
@@ -93,19 +160,26 @@ The project needs these on the machine:
 |---|---|
 | `signoff` | the project's sign-off command; only a run that ends in SIGNOFF PASS is signed off |
 | ngspice 45 with OSDI | all simulation |
-| IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`) | models of the sg13_hv devices, rhigh, rppd and cap_cmim |
-| tclsh with tcllib | measurements (`lib/kdmeas`), their tests, plots |
+| IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`) | models of the sg13_hv devices, rhigh, rppd and cap_cmim, and Magic's device generators |
+| Magic 8.3 | draws the core (`make layout`); signoff's extraction, netgen LVS and KLayout DRC run under `signoff` |
+| tclsh with tcllib | measurements (`lib/kdmeas`), own rule checks (`rules/`), their tests, plots |
 | gnuplot | plots, installed from Debian's packages by `make demo` when missing |
+| netpbm, xvfb | the layout plot (`make layout-plot`), installed from Debian's packages when missing |
 
 ## Use
 
 | command | what it does |
 |---|---|
-| `make demo` | runs the demodulated transfer curve at tt in both ranges and writes `doc/demod_tt.png` |
-| `make test` | what CI runs: the Tcl test suite, `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
-| `make sim BENCH=settle CORNER=ss_cold` | one bench at one corner |
+| `make test` | what CI runs: the Tcl test suite, the own rule checks on the drawn core, `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make layout` | draws the core into `build/core/core.gds` |
+| `make extracted` | extracts the core with signoff and merges its parallel fingers into `build/extracted/core_merged.spice` |
+| `make rules` | own LU.b and wide-metal checks on the core |
 | `make signoff` | the sign-off runs alone |
-| `make plot` | the transfer-curve plot from the last `make demo` run |
+| `make sim BENCH=settle CORNER=ss_cold` | one bench at one corner |
+| `make demo` | the demodulated transfer curve at tt in both ranges, plotted to `build/demo/demod_tt.png` |
+| `make doc-plots` | remakes the committed transfer-curve plot |
+| `make layout-plot` | remakes the committed layout plot |
+| `make crossings` | every bench once at each crossing, and `doc/crossings.rst` (outside CI, about 20 minutes on 8 cores) |
 
 The test command is `make test`. `.ci/run` installs the Debian packages it uses and
 calls it.
@@ -116,7 +190,10 @@ calls it.
 |---|---|
 | `netlist/` | one hand-written SPICE subcircuit a block: bias, fdamp, pganet, pga, atten, lshift, gilbert, core, lpfamp, lpfnet, lpf, kindemod |
 | `benches/` | ngspice testbenches and their Tcl post scripts; `fixture.spice` is the bench bridge and carrier feed |
-| `lib/kdmeas/` | the measurement package: cycle averages, least-squares fit and its largest residual, settling as the last exit from a band, phase margin |
-| `signoff/` | the sign-off configuration, the project's copy of the locked limits, and `pending` |
-| `tests/` | tcltest suite; its own inputs are in `tests/cases/` |
-| `doc/` | `failures.rst` (design failures, cause and fix), `design_review.rst` (review findings and what covers each), plots |
+| `layout/` | the core's Magic script and the finger merge of its extraction |
+| `rules/` | own measurement of LU.b and the wide-metal spacing rules |
+| `lib/kdmeas/` | the measurement package: cycle averages, least-squares fit and its largest residual, settling as the last exit from a band, phase margin, noise parts |
+| `signoff/` | the sign-off configurations, the project's copies of the locked limits, and `pending` |
+| `crossings/` | the channel's configuration with the crossing corners added, for `make crossings` |
+| `tests/` | tcltest suite; its own inputs are in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | `failures.rst` (design failures, cause and fix), `design_review.rst` (review findings and what covers each), `crossings.rst`, plots and their scripts |
