@@ -9,14 +9,19 @@ namespace eval kdmeas {
         read_noise_parts
 }
 
-# ngspice wrdata table (wr_vecnames, wr_singlescale)
-proc kdmeas::read_table {path} {
+proc kdmeas::Slurp {path what} {
     if {![file readable $path]} {
-        error "kdmeas: no table at $path"
+        error "kdmeas: no $what at $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# ngspice wrdata table (wr_vecnames, wr_singlescale)
+proc kdmeas::read_table {path} {
+    set text [Slurp $path table]
 
     set lines {}
     foreach line [split $text \n] {
@@ -312,12 +317,7 @@ proc kdmeas::phase_margin {freqs mags phases} {
 # total (output density) and devices (device path to its output density).
 # A name that extends another by "_" is a part of that device and is left out.
 proc kdmeas::read_noise_parts {path} {
-    if {![file readable $path]} {
-        error "kdmeas: no noise parts at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [Slurp $path "noise parts"]
 
     set values [dict create]
     set row 0
