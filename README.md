@@ -142,6 +142,14 @@ at 3.0 V and 125 C, ss at 3.6 V at both temperatures, and tt, ss and ff with res
 and cap at the extreme opposite to the transistors. `doc/crossings.tcl` writes
 the results to `doc/crossings.rst`, which names its run.
 
+On commit afa80a1 every row that holds at every corner held at all nine
+crossings. The narrowest were function_all at 0.539 V against 0.5 V (ss, 3.0 V,
+125 C, res and cap bcs), range_change at 1.82 ms (ss, 3.6 V, -40 C) and noise at
+18.5 nV/rtHz (ss, 3.6 V, 125 C). The supply current, which the specification
+bounds at tt alone, reached 2.56 mA at the first of these. The offset rows need
+mismatch and did not run there; one nominal run at each crossing read -1.41% of
+FS at worst.
+
 ## Open items
 
 Everything not met or not built yet is listed in `signoff/pending`, which CI
