@@ -191,14 +191,15 @@ ngspice control-language traps
 Core operating point after extraction
    The extracted core has its devices split into fingers and renumbered (X0 to
    X353), so the core bench's probes of device currents, gm and Vdsat by
-   schematic name have nothing to read there. The bench now holds a replica of each device it reads (tail pair,
-   quad, Y triode devices) at its original's terminal voltages, taken from the
-   core's nets, and reads the replica. On the schematic both ways agree to four
-   digits.
+   schematic name have nothing to read there. The bench now holds a replica of
+   each device it reads (tail pair, quad, Y triode devices) at its original's
+   terminal voltages, taken from the core's nets, and reads the replica. On the
+   schematic both ways agree to four digits.
 
 Start-up fault read as a crash
    With the start-up pull-up planted as one device, the start-up branch never
    falls under 1 uA, and the post script stopped with an error instead of giving
-   a figure, so the row was reported as not measured rather than missed. A run that ends outside the band now reports its whole length after
-   the ramp with ``settled_fast`` or ``settled_slow`` at 0, which fails the
-   startup row as a measurement.
+   a figure, so the row was reported as not measured rather than missed. A run
+   that ends outside the band now reports its whole length after the ramp with
+   ``settled_fast`` or ``settled_slow`` at 0, which fails the startup row as a
+   measurement.

@@ -1,4 +1,4 @@
-* cell, extracted by Magic
+* test case written in the form of a netlist that Magic extracts (not extracted)
 .subckt cell D G S B G2
 X0 D G S B sg13_hv_pmos ad=1p pd=2u as=3p ps=4u w=10u l=2u pre_layout=0
 X1 S G D B sg13_hv_pmos ad=5p pd=6u as=9p ps=12u w=10u l=2u pre_layout=0

@@ -38,7 +38,8 @@ CARP, CARN ------------------------------------>[ atten Y ]-->[ lshift Y ]--YP, 
 The table gives the worst figure over the locked corners (tt 3.3 V 27 C, ss_cold
 3.0 V -40 C, ss_hot 3.0 V 125 C, ff_hot 3.6 V 125 C), as printed by `make signoff`
 (`signoff run` on `signoff/kindemod.toml` and `signoff/core.toml`) on commit
-60ba304 (2026-12-25). The verdicts were SIGNOFF PASS for the core and SIGNOFF OPEN
+60ba304 (2026-12-25), and the same figures by `.ci/run` on a fresh clone of
+commit d0cda8f. The verdicts were SIGNOFF PASS for the core and SIGNOFF OPEN
 for the channel, whose only failing item is the pending model_gain row.
 
 In the channel every bench simulates the core as extracted from its layout
