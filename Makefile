@@ -9,7 +9,8 @@ BENCH ?= demod
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff pending sim demo doc-plots tools-plot crossings rules layout layout-plot extracted
+.PHONY: test unit signoff pending sim demo doc-plots tools-plot crossings rules layout layout-plot extracted \
+	model model-params
 
 # what CI runs
 test: unit rules signoff pending
@@ -17,7 +18,7 @@ test: unit rules signoff pending
 unit:
 	tclsh tests/all.tcl
 
-signoff: layout extracted
+signoff: layout extracted model
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -28,11 +29,11 @@ pending:
 	@cat signoff/pending
 
 # one bench at one corner, while designing
-sim: layout extracted
+sim: layout extracted model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # demodulated transfer curve at tt in both ranges, plotted under build/demo
-demo: tools-plot layout extracted
+demo: tools-plot layout extracted model
 	signoff sim $(CONFIG) demod --corner tt --out build/demo
 	tclsh doc/plot_demod.tcl build/demo/spec/demod/tt build/demo/demod_tt.png
 
@@ -41,7 +42,7 @@ CROSSING_BENCHES := demod settle noise offset supply stab range startup pgaac co
 CROSSING_CORNERS := ff_cold ff_hot_low ss_cold_high ss_hot_high tt_rc_wcs tt_rc_bcs ss_cold_rc_bcs ss_hot_rc_bcs ff_hot_rc_wcs
 JOBS ?= 6
 
-crossings: layout extracted
+crossings: layout extracted model
 	rm -rf build/crossings
 	mkdir -p $(addprefix build/crossings/,$(CROSSING_CORNERS))
 	echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- netlist benches signoff crossings || echo ' with uncommitted changes'), $$(date -u +%Y-%m-%d)" > build/crossings/RUN
@@ -56,6 +57,24 @@ doc-plots: demo
 
 tools-plot:
 	@command -v gnuplot >/dev/null || { apt-get update -qq && apt-get install -y -qq gnuplot-nox; }
+
+# the Verilog-A model, compiled by OpenVAF
+model: build/model/kindemod.osdi
+
+build/model/kindemod.osdi: model/kindemod.va
+	@mkdir -p build/model
+	openvaf model/kindemod.va -o $@ >build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+
+# the model's parameters at every locked corner, from the model bench
+MODEL_CORNERS := tt ss_cold ss_hot ff_hot
+
+model-params: layout extracted model
+	rm -rf build/model/params
+	for corner in $(MODEL_CORNERS); do echo $$corner; done | \
+		xargs -P 4 -I CORNER sh -c 'signoff sim $(CONFIG) model --corner CORNER --out build/model/params/CORNER > build/model/params-CORNER.log 2>&1 || { cat build/model/params-CORNER.log; exit 1; }'
+	for corner in $(MODEL_CORNERS); do \
+		cp build/model/params/$$corner/spec/model/$$corner/kindemod_model.spice build/model/$$corner.spice || exit 1; \
+	done
 
 # own measurement of LU.b and the wide-metal spacing rules on the core
 rules: build/core/core.gds

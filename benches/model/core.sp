@@ -1,0 +1,48 @@
+* model core: the multiplier's cycle means with the full carrier, filter as load
+.include netlist/lpf.spice
+* vxcm, the X common mode, is set by the model bench from the amplifier run
+.param fc=50k fs=0.2 frac=0
+
+vdd vdd 0 {vdd}
+xbias vdd 0 nb pb bias
+
+* X is the amplified bridge signal, in phase with the carrier, at the
+* amplifier's output common mode
+vap aps 0 dc {vxcm} sin({vxcm} {frac*fs/2} {fc})
+van ans 0 dc {vxcm} sin({vxcm} {-frac*fs/2} {fc})
+rap aps aop 1k
+ran ans aon 1k
+
+* carrier, 1.0 V peak differential through 1 kohm a pin
+vcp cps 0 dc 1.2 sin(1.2 0.5 {fc})
+vcn cns 0 dc 1.2 sin(1.2 -0.5 {fc})
+rcp cps carp 1k
+rcn cns carn 1k
+
+xcore vdd 0 aop aon carp carn gp gn nb pb core
+xlpf vdd 0 gp gn out ref nb pb lpf
+rload out 0 50k
+cload out 0 20p
+
+.control
+set strict_errorhandling
+optran 1 1 1 0 0 0
+
+* one run per amplitude, mean of the last four carrier cycles
+let index = 0
+foreach fraction -1.1 -0.75 -0.375 0 0.375 0.75 1.1
+  alterparam frac = $fraction
+  reset
+  tran 20n 100u 0 20n
+  let output = v(gp) - v(gn)
+  meas tran mean avg output from=20u to=100u
+  let index = index + 1
+  echo "mean_$&index = $&mean"
+  if $fraction = 0
+    let common = (v(gp) + v(gn)) / 2
+    meas tran gcm avg common from=20u to=100u
+    echo "vgcm = $&gcm"
+  end
+end
+.endc
+.end
