@@ -37,7 +37,9 @@ configuration of the channel, judged at tt, ss_cold, ss_hot and ff_hot.
        Vy/(2 Vovt) is 0.29 at ss_cold and 0.23 at tt.
      - steer and steer_typ rows (``coreop.vy_over_2vovt``),
        ``coreop.tail_split_peak`` printed at every corner, nl_hi and nl_lo at
-       ss_cold. The model's gain from a core transient is not built yet.
+       ss_cold. The model bench takes the multiplier's gain from a core
+       transient with the full carrier, and model_gain holds at ss_cold (0.24%,
+       ``make model-params`` on commit 630284e).
    * - DR3
      - The ratio budget left out the amplifier's DC gain. At 65 dB the ratio
        falls to 3.907.

@@ -203,3 +203,41 @@ Start-up fault read as a crash
    that ends outside the band now reports its whole length after the ramp with
    ``settled_fast`` or ``settled_slow`` at 0, which fails the startup row as a
    measurement.
+
+Model
+-----
+
+Model gain 1.4% low against the transistors
+   The first comparison at tt read -1.37% (range hi) and -1.48% (range lo),
+   although the model's amplifier matched the transistors' closed loop to four
+   digits in AC and its core gain matched the transistor core's cycle mean. The
+   model's filter state averaged 1.8% below the mean of its own input. ngspice
+   integrates the model's internal states at the largest step it is allowed, and
+   the filter's mean then carries an error of about (w h)^2/4 of the 100 kHz
+   product (1.6% at 0.4 us, 0.15% at 0.1 us, 0.014% at 0.02 us, each read from
+   the same run with only the step changed). A plain RC driven by a B-source
+   showed no such error. The model runs at a 0.02 us step in the comparison, and
+   the error is 0.19% to 0.34% over the four corners.
+
+Comparison that never ends on an oscillating amplifier
+   With the Miller capacitors returned to VSS (the planted fault), the transistor
+   channel's transient ran for more than four minutes of CPU at tt without
+   finishing 5.8 ms, where a sound channel takes 25 s. An oscillating loop forces
+   tiny steps for as long as it runs. The model bench now reads the phase margin
+   of every loop from the stability deck first and skips the long comparison
+   when a loop has none or none can be read, so gain_err_pct is not printed and
+   the model_gain row fails as not measured. The fitted GBW (1042 MHz in range lo
+   with the fault) is printed before that point, and the model_gbw row catches
+   the fault in 45 s.
+
+Stability post stopping on the Miller fault
+   With the same fault at tt, the differential loops read -1.6 deg (range hi)
+   and -5.1 deg (range lo), but the stability bench's post script stops before
+   it prints them, because the common-mode loop's phase at the unity crossing
+   gives a margin of 354 deg (range hi) and 375 deg (range lo), outside the -180
+   to 180 deg that the phase-margin measurement accepts. The stability rows are
+   then reported as not measured, which fails CI, but the fault can't be
+   registered against them, because signoff counts a crash as no catch. The
+   measurement is left strict on purpose. Folding such a margin into -180 to 180
+   deg could turn a phase that has wrapped more than once into a margin that
+   passes.

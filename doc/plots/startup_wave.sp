@@ -1,0 +1,46 @@
+* startup_wave: supply, bias and start-up branch waveforms of the startup bench, for doc/startup.png
+.include netlist/pga.spice
+.include netlist/lpf.spice
+.include netlist/kindemod.spice
+.include benches/fixture.spice
+
+.param tramp=1u
+.option method=gear reltol=1e-4
+
+* the startup bench's circuit, unchanged
+vsup vs 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+rsup vs vdd 1
+vrange rngs 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+rrange rngs range 1k
+vd dctl 0 0
+
+xfix inp inn carp carn dctl kdfixture
+xdut vdd 0 inp inn carp carn range out ref kindemod
+rload out 0 50k
+cload out 0 20p
+
+.control
+set strict_errorhandling
+optran 1 1 1 0 0 0
+set bias = xdut.xbias
+
+* same ramps and time steps as the bench, with the supply node saved as well
+set wr_vecnames
+set wr_singlescale
+foreach ramp 1e-6 1e-3
+  alterparam tramp = $ramp
+  reset
+  save v(vdd) @n.{$bias}.xm1.nsg13_hv_nmos[ids] @n.{$bias}.xms2a.nsg13_hv_pmos[ids] @n.{$bias}.xms1.nsg13_hv_nmos[ids]
+  let tstop = $ramp + 60e-6
+  let tmax = $ramp/5000 + 20e-9
+  tran 10n $&tstop 0 $&tmax
+
+  let supply = v(vdd)
+  let ib = @n.{$bias}.xm1.nsg13_hv_nmos[ids]
+  let istart = abs(@n.{$bias}.xms2a.nsg13_hv_pmos[ids]) + abs(@n.{$bias}.xms1.nsg13_hv_nmos[ids])
+  wrdata wave_$ramp supply ib istart
+  let samples = length(time)
+  print samples
+end
+.endc
+.end

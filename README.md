@@ -40,7 +40,9 @@ The table gives the worst figure over the locked corners (tt 3.3 V 27 C, ss_cold
 (`signoff run` on `signoff/kindemod.toml` and `signoff/core.toml`) on commit
 60ba304 (2026-12-25), and the same figures by `.ci/run` on a fresh clone of
 commit d0cda8f. The verdicts were SIGNOFF PASS for the core and SIGNOFF OPEN
-for the channel, whose only failing item is the pending model_gain row.
+for the channel, whose only failing item was then the model_gain row, pending
+until the model was built. The model rows (model_gain and model_gbw) come from
+`make model-params` on commit 630284e, which runs the model bench at each corner.
 
 In the channel every bench simulates the core as extracted from its layout
 (Magic's capacitance extraction, parallel fingers merged), and the other blocks
@@ -58,7 +60,7 @@ on the core's own extraction, finger by finger.
 | settle_hi | at most 2 | 1.471 | ms | ss_cold | extracted core |
 | settle_lo | at most 2 | 1.471 | ms | ss_cold | extracted core |
 | idd | at most 2.4 | 1.706 | mA | tt | extracted core |
-| model_gain | -2 to 2 | none | % | none | not built yet (pending) |
+| model_gain | -2 to 2 | 0.336 | % | ss_hot | model against the extracted core |
 | pm_hi | at least 50 | 84.4 | deg | ss_cold | extracted core |
 | pm_lo | at least 50 | 73.8 | deg | ss_cold | extracted core |
 | pm_cm | at least 50 | 75.8 | deg | ss_cold | extracted core |
@@ -81,6 +83,7 @@ on the core's own extraction, finger by finger.
 | offset_corners | -10 to 10 | -5.68 | % | ss_hot, 3 sigma of 20 seeds | extracted core |
 | range_change | at most 2 | 1.822 | ms | ss_cold | extracted core |
 | core_nl | at most 0.65 | 0.116 | % | ss_cold | extracted core alone |
+| model_gbw | 25 to 130 | 42.4 to 64.5 | MHz | ss_hot, ff_hot | model fitted on the amplifier's schematic |
 
 The rows from edge on are the project's own. Noise is a `.noise` estimate at
 OUT - REF with the carrier and excitation held at their peak, because ngspice has
@@ -151,14 +154,63 @@ bounds at tt alone, reached 2.56 mA at the first of these. The offset rows need
 mismatch and did not run there; one nominal run at each crossing read -1.41% of
 FS at worst.
 
+## The model
+
+`model/kindemod.va` is a Verilog-A model of the whole channel with the IP's pins,
+compiled by OpenVAF (`make model`). It is written in the channel's equations:
+
+| block | model |
+|---|---|
+| amplifier | input resistors `rin` into the summing nodes, feedback `rf_hi` or `rf_lo` by RANGE, and an open loop of gain `a0_hi` or `a0_lo` with one pole at `gbw_hi` or `gbw_lo` over A0, its outputs held at `vocm` |
+| attenuators, level shifters, Gilbert cell | the multiplier of equation (9) of Qin and Geiger, `km` Vx Vy, with a cubic term `k3` Vx^3 Vy and an offset `voff`, where Vx is the amplifier's output and Vy the carrier at CARP - CARN |
+| filter | gain `glpf` and one pole `tau`, OUT clipped to `out_min` and `out_max` and driven through `rout` |
+| REF, supply | a divider at `ref_ratio` of the supply behind `rref`, 10 pF, and a fixed supply current `idd` |
+
+It uses continuous-time constructs only. The model bench (`benches/model.tcl`, a
+command bench of the channel's configuration) fits every parameter at the corner
+from block simulations that include the corner's header and cells:
+
+| deck | what it gives |
+|---|---|
+| `benches/stab.sp` | the phase margin of every loop, checked before the long runs |
+| `benches/model/amp.sp` | A0 and the complex open-loop gain at 50 kHz, read in the loop as (DP - DN)/(SN - SP), the input and feedback resistances from the input current, the output common mode and the supply current |
+| `benches/model/core.sp` | cycle means of the core's output with the full carrier at seven X amplitudes from -110% to +110% of a 0.2 V FS, fitted by 1, x and x^3 |
+| `benches/model/filter.sp` | gain from the core's outputs, the pole, the output range and the REF divider |
+| `benches/model/channel.sp` | the demodulated gain from -75% to +75% FS in both ranges, once on the transistors (extracted core) and once on the model |
+
+The fitting code is the Tcl package `lib/kdfit`. The model's cubic term is
+read off cycle means of sines: with x = a sin(wt) and y = b sin(wt), the mean
+is km a b / 2 + 3 k3 a^3 b / 8 + voff. The model runs at a 0.02 us step,
+because ngspice integrates its states at the largest allowed step and the
+filter's mean reads about (w h)^2/4 low (1.6% at 0.4 us). The bench prints
+`gain_err_pct`, the larger error of the two ranges, and the fitted GBW of range
+lo for the model_gbw row.
+
+| corner | gain hi, transistors | gain hi, model | error hi | gain lo, transistors | gain lo, model | error lo | GBW lo |
+|---|---|---|---|---|---|---|---|
+| tt | 144.67 | 144.97 | 0.21% | 36.26 | 36.29 | 0.10% | 55.7 MHz |
+| ss_cold | 189.13 | 189.58 | 0.24% | 47.41 | 47.48 | 0.13% | 49.3 MHz |
+| ss_hot | 89.02 | 89.32 | 0.34% | 22.35 | 22.38 | 0.14% | 42.4 MHz |
+| ff_hot | 96.39 | 96.58 | 0.19% | 24.16 | 24.17 | 0.07% | 64.5 MHz |
+
+Gains are volts of reading per unit of bridge imbalance (OUT - REF over
+(BP - BN)/(EP - EN)), from `make model-params` on commit 630284e. The fitted
+parameters of each corner are left in `build/model/CORNER.spice` as a `.model`
+card. A planted Miller capacitor returned to VSS raises the fitted GBW of range
+lo to 1042 MHz at tt, and the model_gbw row catches it. With that fault the
+differential loops have no margin, so the bench skips the long comparison and
+model_gain is not measured.
+
 ## Open items
 
 Everything not met or not built yet is listed in `signoff/pending`, which CI
-prints: the Verilog-A model with its row (model_gain) and the Miller-capacitor
-fault that waits for it, the datasheet, the state of the crossings, the X-to-Y
+prints: the long records on the model, the datasheet, the X-to-Y
 gap's reliance on a follower overdrive, the start-up bench's probes by device
-name, and two findings on the kit's own DRC deck and extraction. The design has
-no logic, because RANGE is a static pin into transistor inverters, so the logic
+name, and two findings on the kit's own DRC deck and extraction. The Miller
+fault is registered against model_gbw alone. The stability rows fail on it too,
+but as not measured, because the stability post stops on a common-mode margin
+outside -180 to 180 deg (see the failure notes), and signoff counts that as no
+catch. The design has no logic, because RANGE is a static pin into transistor inverters, so the logic
 checks have nothing to judge.
 
 ## Tools
@@ -169,6 +221,7 @@ The project needs these on the machine:
 |---|---|
 | `signoff` | the project's sign-off command; only a run that ends in SIGNOFF PASS is signed off |
 | ngspice 45 with OSDI | all simulation |
+| OpenVAF | compiles the Verilog-A model (`make model`) |
 | IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`) | models of the sg13_hv devices, rhigh, rppd and cap_cmim, and Magic's device generators |
 | Magic 8.3 | draws the core (`make layout`); signoff's extraction, netgen LVS and KLayout DRC run under `signoff` |
 | tclsh with tcllib | measurements (`lib/kdmeas`), own rule checks (`rules/`), their tests, plots |
@@ -181,6 +234,8 @@ The project needs these on the machine:
 |---|---|
 | `make test` | what CI runs: the Tcl test suite, the own rule checks on the drawn core, `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make layout` | draws the core into `build/core/core.gds` |
+| `make model` | compiles the Verilog-A model into `build/model/kindemod.osdi` |
+| `make model-params` | runs the model bench at every corner and leaves each corner's `.model` card in `build/model/` |
 | `make extracted` | extracts the core with signoff and merges its parallel fingers into `build/extracted/core_merged.spice` |
 | `make rules` | own LU.b and wide-metal checks on the core |
 | `make signoff` | the sign-off runs alone |
@@ -198,10 +253,12 @@ calls it.
 | folder | contents |
 |---|---|
 | `netlist/` | one hand-written SPICE subcircuit a block: bias, fdamp, pganet, pga, atten, lshift, gilbert, core, lpfamp, lpfnet, lpf, kindemod |
-| `benches/` | ngspice testbenches and their Tcl post scripts; `fixture.spice` is the bench bridge and carrier feed |
+| `benches/` | ngspice testbenches and their Tcl post scripts; `fixture.spice` is the bench bridge and carrier feed; `model/` holds the model bench's decks |
 | `layout/` | the core's Magic script and the finger merge of its extraction |
 | `rules/` | own measurement of LU.b and the wide-metal spacing rules |
 | `lib/kdmeas/` | the measurement package: cycle averages, least-squares fit and its largest residual, settling as the last exit from a band, phase margin, noise parts |
+| `lib/kdfit/` | the model's parameter fits: named values from a simulator log, the odd cubic, the multiplier of equation (9), the one-pole amplifier, the gain error |
+| `model/` | the Verilog-A model |
 | `signoff/` | the sign-off configurations, the project's copies of the locked limits, and `pending` |
 | `crossings/` | the channel's configuration with the crossing corners added, for `make crossings` |
 | `tests/` | tcltest suite; its own inputs are in `tests/cases/`, and the planted faults in `tests/faults/` |
