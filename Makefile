@@ -9,7 +9,7 @@ BENCH ?= demod
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff pending sim demo doc-plots tools-plot crossings rules layout layout-plot extracted \
+.PHONY: test unit signoff pending sim demo doc-plots datasheet-plots tools-plot crossings rules layout layout-plot extracted \
 	model model-params
 
 # what CI runs
@@ -54,6 +54,23 @@ crossings: layout extracted model
 doc-plots: demo
 	tclsh doc/plot_demod.tcl build/demo/spec/demod/tt doc/demod_tt.png \
 		"kindemod demodulated reading at tt, signoff sim on commit $$(git rev-parse --short HEAD)"
+
+# the datasheet plots: start-up at tt, and span and gain at the locked corners.
+# The gains are read from the model runs of make model-params, not rerun here.
+# signoff sim exits non-zero when a row misses (function_typ off tt), so its exit
+# code is only reported, and a plot fails on any figure or waveform it lacks.
+datasheet-plots: tools-plot layout extracted model
+	rm -rf build/dsplots
+	mkdir -p build/dsplots
+	echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')" > build/dsplots/RUN
+	{ for corner in $(MODEL_CORNERS); do echo signoff/kindemod.toml demod $$corner; done; \
+	  echo signoff/kindemod.toml startup tt; echo doc/plots/dsplots.toml startup_wave tt; } | \
+		xargs -P 3 -n 3 sh -c 'signoff sim $$0 $$1 --corner $$2 --out build/dsplots/$$1/$$2 > build/dsplots/$$1-$$2.log 2>&1 \
+			|| echo "note: signoff sim $$1 --corner $$2 exited non-zero, see build/dsplots/$$1-$$2.log"'
+	tclsh doc/plot_startup.tcl build/dsplots/startup/tt/spec/startup/tt build/dsplots/startup_wave/tt/spec/startup_wave/tt \
+		doc/startup.png "$$(cat build/dsplots/RUN), make datasheet-plots: signoff sim signoff/kindemod.toml startup --corner tt, waveforms from signoff sim doc/plots/dsplots.toml startup_wave --corner tt"
+	tclsh doc/plot_corners.tcl build/dsplots/demod build/model/params "$(MODEL_CORNERS)" doc/corners.png \
+		"$$(cat build/dsplots/RUN), make datasheet-plots: signoff sim signoff/kindemod.toml demod --corner CORNER at $(MODEL_CORNERS); gains from the model bench runs of make model-params"
 
 tools-plot:
 	@command -v gnuplot >/dev/null || { apt-get update -qq && apt-get install -y -qq gnuplot-nox; }
