@@ -10,7 +10,7 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: test unit signoff pending sim demo doc-plots datasheet-plots tools-plot crossings rules layout layout-plot extracted \
-	model model-params
+	model model-params records records-linearity records-noise records-spectrum
 
 # what CI runs
 test: unit rules signoff pending
@@ -92,6 +92,37 @@ model-params: layout extracted model
 	for corner in $(MODEL_CORNERS); do \
 		cp build/model/params/$$corner/spec/model/$$corner/kindemod_model.spice build/model/$$corner.spice || exit 1; \
 	done
+
+# Long records on the behavioural model, outside CI: linearity, noise and ripple
+# of the model with the cards of make model-params, into doc/records/ and three
+# plots. A failed run is written into its record, which then fails the target.
+# The noise transient runs at NOISE_CORNERS alone: about 30 min of CPU a corner.
+NOISE_CORNERS ?= tt
+NOISE_SAMPLES ?= 32768
+
+records: records-linearity records-noise records-spectrum
+
+records-linearity: tools-plot model
+	rm -rf build/records/linearity
+	mkdir -p build/records/linearity
+	-for corner in $(MODEL_CORNERS); do for range in hi lo; do echo $$corner $$range; done; done | \
+		xargs -P $(JOBS) -n 2 sh -c 'tclsh records/linearity.tcl run $$0 $$1 > build/records/linearity/$$0_$$1.log 2>&1 \
+			|| { tail -3 build/records/linearity/$$0_$$1.log; exit 1; }'
+	tclsh records/linearity.tcl report $(MODEL_CORNERS)
+
+records-noise: tools-plot layout extracted model
+	rm -rf build/records/noise
+	mkdir -p build/records/noise
+	-for corner in $(MODEL_CORNERS); do echo $$corner; done | \
+		xargs -P 4 -I CORNER sh -c 'signoff sim $(CONFIG) noise --corner CORNER --out build/records/noise/CORNER \
+			> build/records/noise/CORNER.log 2>&1 && tclsh records/noise.tcl parts CORNER >> build/records/noise/CORNER.log 2>&1 \
+			|| { tail -3 build/records/noise/CORNER.log; exit 1; }'
+	-for corner in $(NOISE_CORNERS); do tclsh records/noise.tcl run $$corner $(NOISE_SAMPLES); done
+	tclsh records/noise.tcl report "$(MODEL_CORNERS)" "$(NOISE_CORNERS)"
+
+records-spectrum: tools-plot model
+	rm -rf build/records/spectrum
+	tclsh records/spectrum.tcl $(MODEL_CORNERS)
 
 # own measurement of LU.b and the wide-metal spacing rules on the core
 rules: build/core/core.gds

@@ -1,0 +1,1 @@
+package ifneeded kdrec 1.0 [list source [file join $dir kdrec.tcl]]

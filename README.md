@@ -6,7 +6,8 @@ kindemod is a synchronous-demodulating front end for AC-excited resistive bridge
 40 and 10 (RANGE pin) feeds two differential active attenuators and source-follower
 level shifters into a four-quadrant PMOS Gilbert cell, which multiplies the bridge
 signal by the 50 kHz carrier. An active-RC low-pass turns the product into a DC
-reading OUT - REF of about +0.72 V at +FS in either range at tt.
+reading OUT - REF of about +0.72 V at +FS in either range at tt. The datasheet
+is [doc/datasheet.rst](doc/datasheet.rst).
 
 The multiplier follows Qin and Geiger, "A +-5-V CMOS Analog Multiplier" (IEEE
 Journal of Solid-State Circuits, 1987), sections II.A to II.C: each attenuator is a
@@ -201,12 +202,37 @@ lo to 1042 MHz at tt, and the model_gbw row catches it. With that fault the
 differential loops have no margin, so the bench skips the long comparison and
 model_gain is not measured.
 
+### Records on the model
+
+The records too long for CI run on the model with the cards of
+`make model-params`, and each writes a small table under `doc/records/` that
+names its run. `make records` runs all three (about 29 minutes on this machine,
+most of it one noise transient).
+
+| target | record |
+|---|---|
+| `make records-linearity` | the reading at 45 points from -110% to +110% FS, both ranges, every corner, with residuals from the line over +-75% FS (`doc/records/linearity.txt`, `doc/model_residual.png`) |
+| `make records-noise` | the noise of the DC reading, with the front end's `.noise` density at 50 kHz and the filter's at 1 to 10 Hz injected as seeded `trrandom` sources, a 3.28 s transient at tt and its spectrum (`doc/records/noise.txt`, `doc/model_noise.png`) |
+| `make records-spectrum` | the reading's spectrum at +75% FS in range hi, every corner (`doc/records/spectrum.txt`, `doc/model_ripple.png`) |
+
+On commit 59a9501, with the record scripts not yet committed, the model's
+largest residual over +-75% FS was 0.153% of FS (ss_cold) and 0.94% at +-110%
+FS. The DC reading's white floor was 34.0 nV/rtHz at the input at tt in the
+transient, against 36.0 nV/rtHz from the parts and 14.6 nV/rtHz for the
+specification's 50 kHz estimate. The difference is the front end's noise folding
+in from both sidebands of the carrier and the filter's own noise, whose flicker
+part sets most of the 0.15 uV rms over 0.1 to 10 Hz. The ripple at 100 kHz was
+0.5% to 1.5% of the DC reading.
+
 ## Open items
 
 Everything not met or not built yet is listed in `signoff/pending`, which CI
-prints: the long records on the model, the datasheet, the X-to-Y
+prints: the noise transient at the corners other than tt, a stall of the
+model's steps once seen at exact balance, the flicker noise of the DC reading
+that no row bounds, the X-to-Y
 gap's reliance on a follower overdrive, the start-up bench's probes by device
-name, and two findings on the kit's own DRC deck and extraction. The Miller
+name, two findings on the kit's own DRC deck and extraction, and one on
+`signoff sim`'s judging of a row limited to other corners. The Miller
 fault is registered against model_gbw alone. The stability rows fail on it too,
 but as not measured, because the stability post stops on a common-mode margin
 outside -180 to 180 deg (see the failure notes), and signoff counts that as no
@@ -225,7 +251,7 @@ The project needs these on the machine:
 | IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`) | models of the sg13_hv devices, rhigh, rppd and cap_cmim, and Magic's device generators |
 | Magic 8.3 | draws the core (`make layout`); signoff's extraction, netgen LVS and KLayout DRC run under `signoff` |
 | tclsh with tcllib | measurements (`lib/kdmeas`), own rule checks (`rules/`), their tests, plots |
-| gnuplot | plots, installed from Debian's packages by `make demo` when missing |
+| gnuplot | plots, installed from Debian's packages by the plot targets when missing |
 | netpbm, xvfb | the layout plot (`make layout-plot`), installed from Debian's packages when missing |
 
 ## Use
@@ -236,6 +262,8 @@ The project needs these on the machine:
 | `make layout` | draws the core into `build/core/core.gds` |
 | `make model` | compiles the Verilog-A model into `build/model/kindemod.osdi` |
 | `make model-params` | runs the model bench at every corner and leaves each corner's `.model` card in `build/model/` |
+| `make records` | the long records on the model (outside CI, about 29 minutes) |
+| `make datasheet-plots` | remakes the datasheet's start-up and corner plots (about 4 minutes) |
 | `make extracted` | extracts the core with signoff and merges its parallel fingers into `build/extracted/core_merged.spice` |
 | `make rules` | own LU.b and wide-metal checks on the core |
 | `make signoff` | the sign-off runs alone |
@@ -259,7 +287,9 @@ calls it.
 | `lib/kdmeas/` | the measurement package: cycle averages, least-squares fit and its largest residual, settling as the last exit from a band, phase margin, noise parts |
 | `lib/kdfit/` | the model's parameter fits: named values from a simulator log, the odd cubic, the multiplier of equation (9), the one-pole amplifier, the gain error |
 | `model/` | the Verilog-A model |
+| `records/` | the decks and scripts of the long records on the model |
+| `lib/kdrec/` | the records' measurements: line residuals, single-tone projection, FFT and power spectrum, band rms |
 | `signoff/` | the sign-off configurations, the project's copies of the locked limits, and `pending` |
 | `crossings/` | the channel's configuration with the crossing corners added, for `make crossings` |
 | `tests/` | tcltest suite; its own inputs are in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | `failures.rst` (design failures, cause and fix), `design_review.rst` (review findings and what covers each), `crossings.rst`, plots and their scripts |
+| `doc/` | `datasheet.rst`, `failures.rst` (design failures, cause and fix), `design_review.rst` (review findings and what covers each), `crossings.rst`, the records in `records/`, plots and their scripts |
