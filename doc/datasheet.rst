@@ -244,9 +244,10 @@ Transfer and residual
 Span and gain over the corners
    The reading span from -75% to +75% FS and the demodulated gain of both
    ranges at each locked corner, transistors beside the model (``make
-   datasheet-plots`` on commit a28168c with its plot scripts uncommitted, gains from ``make model-params``). The
-   gain follows the mobility of the quad and the attenuators, from 89 (ss_hot)
-   to 189 (ss_cold) volts a unit of imbalance in range hi.
+   datasheet-plots`` on commit a28168c with its plot scripts uncommitted, gains
+   from ``make model-params``). The gain follows the mobility of the quad and
+   the attenuators, from 89 (ss_hot) to 189 (ss_cold) volts a unit of imbalance
+   in range hi.
 
    .. image:: corners.png
 
@@ -280,10 +281,9 @@ Carrier ripple
 Start-up
    Bias current and start-up branch at tt for a 1 us and a 1 ms supply ramp
    (``make datasheet-plots`` on commit a28168c with its plot scripts
-   uncommitted). The bias holds within 5% of
-   its final value 3.95 us after the fast ramp ends, and before the slow ramp
-   ends. A step of about 0.5 uA shows near 0.66 ms of the slow ramp and
-   settles.
+   uncommitted). The bias holds within 5% of its final value 3.95 us after the
+   fast ramp ends, and before the slow ramp ends. A step of about 0.5 uA shows
+   near 0.66 ms of the slow ramp and settles.
 
    .. image:: startup.png
 

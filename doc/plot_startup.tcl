@@ -11,7 +11,7 @@ if {$caption eq ""} {
 
 # start-up times from the bench's post script, waveforms from the plotting deck
 set marks [dsplots::startup_marks [file join $bench_run post.log]]
-set time_us [dsplots::figures [file join $bench_run post.log] t_us]
+set time_us [kdfit::read_values [file join $bench_run post.log] t_us]
 
 # waveforms in us or ms, uA and V
 set channel [file tempfile data]

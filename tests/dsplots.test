@@ -29,36 +29,6 @@ proc run_folders {name pairs} {
     return [list $demod_root $model_root]
 }
 
-# figures
-
-test figures-1 {names asked for, in that order, as printed} -body {
-    dsplots::figures [file join $cases dsplots_demod_tt.log] {span_lo_v span_hi_v}
-} -result {span_lo_v 0.27190 span_hi_v 1.08485}
-
-test figures-2 {a negative figure keeps its sign} -body {
-    dsplots::figures [file join $cases dsplots_demod_ss_hot.log] {span_hi_v}
-} -result {span_hi_v -0.66750}
-
-test figures-3 {missing log fails} -body {
-    dsplots::figures [file join $cases dsplots_no_such.log] {span_hi_v}
-} -returnCodes error -match glob -result {dsplots: no bench log at *}
-
-test figures-4 {missing figure fails} -body {
-    dsplots::figures [file join $cases dsplots_demod_ss_hot.log] {span_hi_v ratio}
-} -returnCodes error -match glob -result {*has no figure ratio}
-
-test figures-5 {garbled number fails} -body {
-    dsplots::figures [file join $cases dsplots_demod_garbled.log] {span_lo_v span_hi_v}
-} -returnCodes error -match glob -result {*span_hi_v*'1.O8485', not a number}
-
-test figures-6 {nan fails} -body {
-    dsplots::figures [file join $cases dsplots_demod_nan.log] {span_hi_v}
-} -returnCodes error -match glob -result {*span_hi_v*'nan', not a number}
-
-test figures-7 {a figure printed twice with two values fails} -body {
-    dsplots::figures [file join $cases dsplots_demod_twice.log] {span_lo_v}
-} -returnCodes error -match glob -result {*prints span_hi_v twice*}
-
 # corner rows
 
 test corner_rows-1 {spans and gains per corner, columns in place} -body {
@@ -83,21 +53,21 @@ test corner_rows-3 {a corner without a demod run fails} -body {
         ss_hot {} dsplots_model_ss_hot.log
     }] demod model
     dsplots::corner_rows $demod $model {tt ss_hot}
-} -returnCodes error -match glob -result {dsplots: no bench log at *ss_hot*post.log}
+} -returnCodes error -match glob -result {kdmeas: no log at *ss_hot*post.log}
 
 test corner_rows-4 {a corner without a model run fails} -body {
     lassign [run_folders rows4 {
         tt dsplots_demod_tt.log {}
     }] demod model
     dsplots::corner_rows $demod $model {tt}
-} -returnCodes error -match glob -result {dsplots: no bench log at *tt*command.log}
+} -returnCodes error -match glob -result {kdmeas: no log at *tt*command.log}
 
 test corner_rows-5 {a model log without a gain fails} -body {
     lassign [run_folders rows5 {
         tt dsplots_demod_tt.log dsplots_model_nolo.log
     }] demod model
     dsplots::corner_rows $demod $model {tt}
-} -returnCodes error -match glob -result {*has no figure gain_lo}
+} -returnCodes error -match glob -result {*has no value of gain_lo}
 
 test corner_rows-6 {no corners fails} -body {
     dsplots::corner_rows [temporaryDirectory] [temporaryDirectory] {}
@@ -129,7 +99,7 @@ test startup_marks-4 {a negative start-up time fails} -body {
 
 test startup_marks-5 {a demod log is not a start-up log} -body {
     dsplots::startup_marks [file join $cases dsplots_demod_tt.log]
-} -returnCodes error -match glob -result {*has no figure t_fast_us}
+} -returnCodes error -match glob -result {*has no value of t_fast_us}
 
 # waveforms
 
@@ -166,7 +136,7 @@ test plot_corners-1 {a missing demod run fails} -body {
     list [catch {
         exec tclsh [file join $root doc plot_corners.tcl] $demod $model tt \
             [file join [temporaryDirectory] corners.png] caption 2>@1
-    } message] [string match "*no bench log at*post.log*" $message] \
+    } message] [string match "*no log at*post.log*" $message] \
         [file exists [file join [temporaryDirectory] corners.png]]
 } -result {1 1 0}
 
@@ -175,7 +145,7 @@ test plot_startup-1 {a missing start-up run fails} -body {
     list [catch {
         exec tclsh [file join $root doc plot_startup.tcl] $empty $empty \
             [file join [temporaryDirectory] startup.png] caption 2>@1
-    } message] [string match "*no bench log at*post.log*" $message] \
+    } message] [string match "*no log at*post.log*" $message] \
         [file exists [file join [temporaryDirectory] startup.png]]
 } -result {1 1 0}
 

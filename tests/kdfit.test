@@ -29,7 +29,19 @@ test read_values-3 {garbled number fails} -body {
 
 test read_values-4 {missing file fails} -body {
     kdfit::read_values [file join $cases no_such.log] {idd}
-} -returnCodes error -match glob -result {kdfit: no log at *}
+} -returnCodes error -match glob -result {kdmeas: no log at *}
+
+test read_values-5 {a negative value keeps its sign} -body {
+    kdfit::read_values [file join $cases dsplots_demod_ss_hot.log] {span_hi_v}
+} -result {span_hi_v -0.66750}
+
+test read_values-6 {nan fails} -body {
+    kdfit::read_values [file join $cases dsplots_demod_nan.log] {span_hi_v}
+} -returnCodes error -match glob -result {*span_hi_v*'nan', not a number}
+
+test read_values-7 {a value printed twice with two values fails} -body {
+    kdfit::read_values [file join $cases dsplots_demod_twice.log] {span_lo_v}
+} -returnCodes error -match glob -result {*prints span_hi_v twice*}
 
 test odd_cubic-1 {exact cubic recovered} -body {
     set fit [kdfit::odd_cubic $xs $ys]

@@ -38,7 +38,7 @@ test corners-3 {corner without temperature fails} -body {
 
 test corners-4 {missing file fails} -body {
     kdrec::corners [file join $cases no_such.toml]
-} -returnCodes error -match glob -result {kdrec: no limits file at *}
+} -returnCodes error -match glob -result {kdmeas: no limits file at *}
 
 # y = x + 0.01 x^3 + 0.02 x^2, line over |x| <= 1: slope 1.01, intercept
 # 0.04 / 3; at x = 2 the residual is 0.12667, at x = -2 it is 0.00667

@@ -3,46 +3,13 @@
 package require Tcl 8.6
 lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] lib]
 package require kdmeas
+package require kdfit
 
 namespace eval dsplots {
-    namespace export figures corner_rows startup_marks wave caption
+    namespace export corner_rows startup_marks wave caption
 
     # the startup bench's supply ramps, 0 to VDD in these times (s)
     variable ramps {fast 1e-6 slow 1e-3}
-}
-
-# "name = number" lines of a bench log: a dict of the names asked for
-proc dsplots::figures {path names} {
-    if {![file readable $path]} {
-        error "dsplots: no bench log at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
-    set found [dict create]
-    foreach line [split $text \n] {
-        if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            continue
-        }
-        if {[dict exists $found $name] && [dict get $found $name] ne $value} {
-            error "dsplots: $path prints $name twice, as [dict get $found $name] and $value"
-        }
-        dict set found $name $value
-    }
-
-    set result [dict create]
-    foreach name $names {
-        if {![dict exists $found $name]} {
-            error "dsplots: $path has no figure $name"
-        }
-        set value [dict get $found $name]
-        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
-            error "dsplots: $name in $path is '$value', not a number"
-        }
-        dict set result $name $value
-    }
-    return $result
 }
 
 # span (demod bench) and gain (model bench) of both ranges, one row per corner:
@@ -53,9 +20,9 @@ proc dsplots::corner_rows {demod_root model_root corners} {
     }
     set rows {}
     foreach corner $corners {
-        set spans [figures [file join $demod_root $corner spec demod $corner post.log] \
+        set spans [kdfit::read_values [file join $demod_root $corner spec demod $corner post.log] \
             {span_hi_v span_lo_v}]
-        set gains [figures [file join $model_root $corner spec model $corner command.log] \
+        set gains [kdfit::read_values [file join $model_root $corner spec model $corner command.log] \
             {gain_hi gain_model_hi gain_lo gain_model_lo}]
         lappend rows [list $corner {*}[dict values $spans] {*}[dict values $gains]]
     }
@@ -70,7 +37,7 @@ proc dsplots::startup_marks {path} {
     dict for {name ramp} $ramps {
         lappend names t_${name}_us settled_$name
     }
-    set figures [figures $path $names]
+    set figures [kdfit::read_values $path $names]
 
     set result [dict create]
     dict for {name ramp} $ramps {

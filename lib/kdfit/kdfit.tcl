@@ -1,6 +1,7 @@
 # kdfit: model parameters of the kindemod channel from its block benches
 
 package require Tcl 8.6
+package require kdmeas
 package provide kdfit 1.0
 
 namespace eval kdfit {
@@ -14,18 +15,17 @@ proc kdfit::IsNumber {value} {
 
 # "name = value" lines of a simulator log; every name asked for must be there
 proc kdfit::read_values {path names} {
-    if {![file readable $path]} {
-        error "kdfit: no log at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [kdmeas::read_text $path log]
 
     set found {}
     foreach line [split $text \n] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            dict set found $name $value
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            continue
         }
+        if {[dict exists $found $name] && [dict get $found $name] ne $value} {
+            error "kdfit: $path prints $name twice, as [dict get $found $name] and $value"
+        }
+        dict set found $name $value
     }
     set result {}
     foreach name $names {

@@ -19,6 +19,11 @@ proc kdmeas::Slurp {path what} {
     return $text
 }
 
+# a whole text file, or an error that names what was missing
+proc kdmeas::read_text {path what} {
+    return [Slurp $path $what]
+}
+
 # ngspice wrdata table (wr_vecnames, wr_singlescale)
 proc kdmeas::read_table {path} {
     set text [Slurp $path table]

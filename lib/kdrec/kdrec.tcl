@@ -24,12 +24,7 @@ proc kdrec::CheckNumbers {values what} {
 
 # supply and temperature of each [[corner]] of a limits file: dict name {vdd temp}
 proc kdrec::corners {path} {
-    if {![file readable $path]} {
-        error "kdrec: no limits file at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [kdmeas::read_text $path "limits file"]
 
     set result [dict create]
     set table ""
