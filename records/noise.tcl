@@ -304,7 +304,7 @@ proc report {corners transients} {
     set skipped [lmap c $corners {expr {$c in $transients ? [continue] : $c}}]
     if {[llength $skipped]} {
         lappend lines "  No transient at [join $skipped {, }]: one run takes about half an hour of CPU at the" \
-            "  0.05 us step, over the 5 minutes allowed a corner; their expectations above stand alone."
+            "  0.05 us step, so make records-noise runs it at tt alone; their expectations above stand alone."
     }
     lappend lines "" "Reading the figures:" \
         "- The front end's part comes out of the transient at sqrt(2) times its share at 50 kHz, as" \
@@ -315,7 +315,7 @@ proc report {corners transients} {
         "  100 Hz (the table's 0.1, 1, 10 and 100 Hz columns), and with its own shape it sets most of" \
         "  the 0.1 to 10 Hz figure ('band 1/f'):" {*}$pair_lines \
         "  The transient carries the filter as white noise at its 1 to 10 Hz power mean (the method" \
-        "  asked of this record), so its 0.1 to 10 Hz figure is low against the filter's own shape:" \
+        "  sized from its .noise at 1 to 10 Hz), so its 0.1 to 10 Hz figure is low against the filter's own shape:" \
         "  'band 1/f' above is the better estimate of the DC reading's noise in that band, and" \
         "  below 1 Hz the reading's density rises above the flat figure." \
         "- en_nv at 50 kHz, the specification's row, holds neither effect: it is a .noise at the" \
