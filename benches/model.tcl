@@ -15,25 +15,8 @@ set carrier 1.0
 # in edits is a string of the deck and its replacement
 proc prepare {name target extra {edits {}}} {
     global root dir header netlist
-    set source [open [file join $root $name] r]
-    set lines [split [read $source] \n]
-    close $source
-
-    set deck [open [file join $dir $target.sp] w]
-    puts $deck [lindex $lines 0]
-    puts $deck ".include $header"
-    puts $deck ".include $netlist"
-    foreach line $extra {
-        puts $deck $line
-    }
-    set body [join [lrange $lines 1 end] \n]
-    foreach {from to} $edits {
-        if {[string first $from $body] < 0} {
-            error "model: no '$from' in $name"
-        }
-    }
-    puts $deck [string map $edits $body]
-    close $deck
+    kdfit::write_deck [file join $root $name] [file join $dir $target.sp] \
+        [concat [list ".include $header" ".include $netlist"] $extra] $edits
 }
 
 # ngspice in the run folder; a failed run stops the bench

@@ -21,10 +21,8 @@ proc card {corner} {
 
 # one parameter of the model's card at a corner
 proc card_value {corner name} {
-    set channel [open [card $corner] r]
-    set text [read $channel]
-    close $channel
-    if {![regexp "\\m$name=(\\S+)" $text -> value] || ![kdrec::IsNumber $value]} {
+    set text [kdmeas::read_text [card $corner] "model card"]
+    if {![regexp "\\m$name=(\\S+)" $text -> value] || ![kdfit::is_number $value]} {
         error "records: no number $name in [card $corner]"
     }
     return $value
@@ -43,9 +41,7 @@ proc header {corner} {
     if {![file readable $path]} {
         error "records: no header at $path, run make model-params first"
     }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [kdmeas::read_text $path header] \n]
 
     set result {}
     set seen {}
@@ -74,22 +70,8 @@ proc header {corner} {
 # Writes dir/target.sp from a deck of records/: its title, the corner's header,
 # the extra lines, then its body with each @KEY@ of subs replaced
 proc deck {name dir target corner extra subs} {
-    set channel [open [file join $::root records $name] r]
-    set lines [split [read $channel] \n]
-    close $channel
-    set body [join [lrange $lines 1 end] \n]
-    foreach {key value} $subs {
-        if {[string first $key $body] < 0} {
-            error "records: no $key in records/$name"
-        }
-    }
-    set body [string map $subs $body]
-    if {[regexp {@[A-Z_]+@} $body left]} {
-        error "records: $left of records/$name was not given"
-    }
-    set channel [open [file join $dir $target.sp] w]
-    puts $channel [join [concat [lrange $lines 0 0] [header $corner] $extra [list $body]] \n]
-    close $channel
+    kdfit::write_deck [file join $::root records $name] [file join $dir $target.sp] \
+        [concat [header $corner] $extra] $subs
 }
 
 # ngspice on dir/target.sp with the corner's init (the kit's OSDI devices and
@@ -124,9 +106,7 @@ proc guarded {dir body} {
 proc failure {dir message} {
     set path [file join $dir failed.txt]
     if {[file readable $path]} {
-        set channel [open $path r]
-        set message [string trim [read $channel]]
-        close $channel
+        set message [string trim [kdmeas::read_text $path failure]]
     }
     return $message
 }

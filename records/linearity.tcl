@@ -26,22 +26,17 @@ proc Run {corner range dir} {
 # points.txt of a run: inputs in % FS and readings
 proc points {corner range} {
     set path [file join $::out_dir ${corner}_$range points.txt]
-    if {![file readable $path]} {
-        error "linearity: no points of $corner range $range at $path"
-    }
-    set channel [open $path r]
+    set text [kdmeas::read_text $path "points of $corner range $range"]
     set xs {}
     set ys {}
-    foreach line [split [string trim [read $channel]] \n] {
-        if {[llength $line] != 2 || ![kdrec::IsNumber [lindex $line 0]] || ![kdrec::IsNumber [lindex $line 1]]} {
-            close $channel
+    foreach line [split [string trim $text] \n] {
+        if {[llength $line] != 2 || ![kdfit::is_number [lindex $line 0]] || ![kdfit::is_number [lindex $line 1]]} {
             error "linearity: '$line' in $path is not an input and a reading"
         }
         lassign $line x y
         lappend xs $x
         lappend ys $y
     }
-    close $channel
     if {[llength $xs] != [llength $::fractions]} {
         error "linearity: $path has [llength $xs] points, not [llength $::fractions]"
     }

@@ -137,4 +137,39 @@ test largest-3 {empty list fails} -body {
     kdfit::largest {}
 } -returnCodes error -match glob -result {*nothing to choose from}
 
+test is_number-1 {numbers pass, nan, inf and words do not} -body {
+    lmap value {1.5 -2e-3 0 nan -inf Inf x {}} {kdfit::is_number $value}
+} -result {1 1 1 0 0 0 0 0}
+
+test write_deck-1 {title first, then the head, then the body with its keys replaced} -setup {
+    set target [makeFile {} deck_out.sp]
+} -body {
+    kdfit::write_deck [file join $cases deck_source.sp] $target {{.include h.spice} {.temp 27}} \
+        {@RNG@ 1 @PWL@ {+ 0 0.005}}
+    kdmeas::read_text $target deck
+} -cleanup {
+    removeFile deck_out.sp
+} -result {* deck source for the kdfit::write_deck tests
+.include h.spice
+.temp 27
+.param rng=1
+vin inp 0 pwl(
++ 0 0.005 )
+.end
+
+}
+
+test write_deck-2 {a key the source lacks fails} -body {
+    kdfit::write_deck [file join $cases deck_source.sp] [file join [temporaryDirectory] deck_bad.sp] {} \
+        {@RNG@ 1 @PWL@ x @SEED@ 3}
+} -returnCodes error -match glob -result {kdfit: no '@SEED@' in *deck_source.sp}
+
+test write_deck-3 {a placeholder left unreplaced fails} -body {
+    kdfit::write_deck [file join $cases deck_source.sp] [file join [temporaryDirectory] deck_bad.sp] {} {@RNG@ 1}
+} -returnCodes error -match glob -result {kdfit: @PWL@ of *deck_source.sp was not given}
+
+test write_deck-4 {a missing source fails} -body {
+    kdfit::write_deck [file join $cases no_such.sp] [file join [temporaryDirectory] deck_bad.sp] {} {}
+} -returnCodes error -match glob -result {kdmeas: no deck at *}
+
 cleanupTests

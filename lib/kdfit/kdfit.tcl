@@ -5,12 +5,32 @@ package require kdmeas
 package provide kdfit 1.0
 
 namespace eval kdfit {
-    namespace export read_values odd_cubic multiplier amplifier gain_error_pct largest
+    namespace export is_number write_deck read_values odd_cubic multiplier amplifier gain_error_pct largest
 }
 
 # a finite number, where ngspice can also print nan or inf
-proc kdfit::IsNumber {value} {
+proc kdfit::is_number {value} {
     expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
+}
+
+# Writes a deck: the source deck's title line, the head lines, then the rest of
+# the source with each key of subs replaced; a key the source lacks, or an
+# @NAME@ placeholder left unreplaced, is an error
+proc kdfit::write_deck {source target head {subs {}}} {
+    set lines [split [kdmeas::read_text $source deck] \n]
+    set body [join [lrange $lines 1 end] \n]
+    foreach {key value} $subs {
+        if {[string first $key $body] < 0} {
+            error "kdfit: no '$key' in $source"
+        }
+    }
+    set body [string map $subs $body]
+    if {[regexp {@[A-Z_]+@} $body left]} {
+        error "kdfit: $left of $source was not given"
+    }
+    set channel [open $target w]
+    puts $channel [join [concat [lrange $lines 0 0] $head [list $body]] \n]
+    close $channel
 }
 
 # "name = value" lines of a simulator log; every name asked for must be there
@@ -33,7 +53,7 @@ proc kdfit::read_values {path names} {
             error "kdfit: $path has no value of $name"
         }
         set value [dict get $found $name]
-        if {![IsNumber $value]} {
+        if {![is_number $value]} {
             error "kdfit: $name in $path is '$value', not a number"
         }
         dict set result $name $value
@@ -47,7 +67,7 @@ proc kdfit::odd_cubic {xs ys} {
         error "kdfit: a cubic fit needs three or more points in equal lists"
     }
     foreach value [concat $xs $ys] {
-        if {![IsNumber $value]} {
+        if {![is_number $value]} {
             error "kdfit: '$value' is not a number"
         }
     }
@@ -122,7 +142,7 @@ proc kdfit::Solve3 {rows} {
 # from the cycle means of its output with x = a sin(wt) and y = b sin(wt):
 # mean = km a b / 2 + 3 k3 a^3 b / 8 + voff
 proc kdfit::multiplier {amplitudes means carrier} {
-    if {![IsNumber $carrier] || $carrier <= 0} {
+    if {![is_number $carrier] || $carrier <= 0} {
         error "kdfit: carrier amplitude '$carrier' is not a positive number"
     }
     set fit [odd_cubic $amplitudes $means]
@@ -136,7 +156,7 @@ proc kdfit::multiplier {amplitudes means carrier} {
 # frequency and its complex gain at freq: dict a0 gbw
 proc kdfit::amplifier {a0 re im freq} {
     foreach value [list $a0 $re $im $freq] {
-        if {![IsNumber $value]} {
+        if {![is_number $value]} {
             error "kdfit: '$value' is not a number"
         }
     }
@@ -158,7 +178,7 @@ proc kdfit::amplifier {a0 re im freq} {
 
 # model against transistors, percent
 proc kdfit::gain_error_pct {model transistors} {
-    if {![IsNumber $model] || ![IsNumber $transistors]} {
+    if {![is_number $model] || ![is_number $transistors]} {
         error "kdfit: gains '$model' and '$transistors' must be numbers"
     }
     if {$transistors == 0} {
@@ -174,7 +194,7 @@ proc kdfit::largest {values} {
     }
     set result [lindex $values 0]
     foreach value $values {
-        if {![IsNumber $value]} {
+        if {![is_number $value]} {
             error "kdfit: '$value' is not a number"
         }
         if {abs($value) > abs($result)} {

@@ -4,12 +4,13 @@ package require Tcl 8.6
 package provide kdmeas 1.0
 
 namespace eval kdmeas {
-    namespace export read_table column cycle_average cycle_means linfit \
+    namespace export read_text read_table column cycle_average cycle_means linfit \
         nonlinearity_pct last_exit settle_time worst least phase_margin \
         read_noise_parts
 }
 
-proc kdmeas::Slurp {path what} {
+# a whole text file, or an error that names what was missing
+proc kdmeas::read_text {path what} {
     if {![file readable $path]} {
         error "kdmeas: no $what at $path"
     }
@@ -19,14 +20,9 @@ proc kdmeas::Slurp {path what} {
     return $text
 }
 
-# a whole text file, or an error that names what was missing
-proc kdmeas::read_text {path what} {
-    return [Slurp $path $what]
-}
-
 # ngspice wrdata table (wr_vecnames, wr_singlescale)
 proc kdmeas::read_table {path} {
-    set text [Slurp $path table]
+    set text [read_text $path table]
 
     set lines {}
     foreach line [split $text \n] {
@@ -322,7 +318,7 @@ proc kdmeas::phase_margin {freqs mags phases} {
 # total (output density) and devices (device path to its output density).
 # A name that extends another by "_" is a part of that device and is left out.
 proc kdmeas::read_noise_parts {path} {
-    set text [Slurp $path "noise parts"]
+    set text [read_text $path "noise parts"]
 
     set values [dict create]
     set row 0

@@ -9,14 +9,9 @@ namespace eval kdrec {
     namespace export corners line_residuals tone fft psd band_rms integrate block_mean
 }
 
-# a finite number, where ngspice can also print nan or inf
-proc kdrec::IsNumber {value} {
-    expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
-}
-
 proc kdrec::CheckNumbers {values what} {
     foreach value $values {
-        if {![IsNumber $value]} {
+        if {![kdfit::is_number $value]} {
             error "kdrec: $what '$value' is not a number"
         }
     }
@@ -40,7 +35,7 @@ proc kdrec::corners {path} {
                     }
                 }
                 foreach key {vdd temp} {
-                    if {![IsNumber [dict get $current $key]]} {
+                    if {![kdfit::is_number [dict get $current $key]]} {
                         error "kdrec: $path: $key of corner [dict get $current name] is\
                             '[dict get $current $key]', not a number"
                     }
@@ -113,7 +108,7 @@ proc kdrec::tone {times values t0 t1 freq} {
     set inside {}
     set t_prev -Inf
     foreach t $times v $values {
-        if {![IsNumber $t] || ![IsNumber $v]} {
+        if {![kdfit::is_number $t] || ![kdfit::is_number $v]} {
             error "kdrec: sample '$t $v' is not a number"
         }
         if {$t < $t_prev} {
