@@ -37,9 +37,8 @@ prepare benches/stab.sp stab {}
 simulate stab
 set margins {}
 foreach loop {stab_dm_1 stab_dm_0 stab_cm_1 stab_cm_0 stab_lpf} {
-    set table [kdmeas::read_table [file join $dir $loop]]
-    if {[catch {kdmeas::phase_margin [kdmeas::column $table frequency] \
-            [kdmeas::column $table loop_mag] [kdmeas::column $table loop_phase]} result]} {
+    set gain [kdmeas::read_loop [file join $dir $loop]]
+    if {[catch {kdmeas::phase_margin {*}$gain} result]} {
         puts stderr "model: no phase margin of $loop ($result)"
         lappend margins none
     } else {

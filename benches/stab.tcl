@@ -3,9 +3,7 @@ lappend auto_path [file join [pwd] lib]
 package require kdmeas
 
 proc loop_file {name} {
-    set table [kdmeas::read_table [file join $::env(SIGNOFF_DIR) $name]]
-    return [list [kdmeas::column $table frequency] [kdmeas::column $table loop_mag] \
-        [kdmeas::column $table loop_phase]]
+    kdmeas::read_loop [file join $::env(SIGNOFF_DIR) $name]
 }
 
 foreach range {1 0} {

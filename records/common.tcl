@@ -127,6 +127,24 @@ proc write_text {path lines} {
     close $channel
 }
 
+# a record's lines, its failures listed after them under FAILED:
+proc with_failures {lines failures} {
+    if {[llength $failures]} {
+        lappend lines "" "FAILED:"
+        foreach failure $failures {
+            lappend lines "  $failure"
+        }
+    }
+    return $lines
+}
+
+# a record with failures fails its make target, once its text and plot are written
+proc fail_on {record failures} {
+    if {[llength $failures]} {
+        error "$record: [llength $failures] failures, written to doc/records/$record.txt:\n[join $failures \n]"
+    }
+}
+
 proc gnuplot {script} {
     exec gnuplot << $script
 }

@@ -124,12 +124,7 @@ proc report {corners} {
         "ss_cold (0.317 ms), so its gain there is short by about 0.04%; this record holds 10." \
         [format "%-8s %-5s %9s %9s %9s" corner range secant bench difference]
     lappend lines {*}$checks
-    if {[llength $failures]} {
-        lappend lines "" "FAILED:"
-        foreach failure $failures {
-            lappend lines "  $failure"
-        }
-    }
+    set lines [with_failures $lines $failures]
     foreach range {hi lo} {
         if {![dict exists $blocks $range]} {
             continue
@@ -179,9 +174,7 @@ set title "range lo (FS 20 mV)"
 plot @LO@
 unset multiplot
 }]
-    if {[llength $failures]} {
-        error "linearity: [llength $failures] failures, written to doc/records/linearity.txt:\n[join $failures \n]"
-    }
+    fail_on linearity $failures
 }
 
 lassign $argv action

@@ -320,12 +320,7 @@ proc report {corners transients} {
         "  below 1 Hz the reading's density rises above the flat figure." \
         "- en_nv at 50 kHz, the specification's row, holds neither effect: it is a .noise at the" \
         "  carrier frequency with the carrier held, where the filter's 1/f noise does not reach."
-    if {[llength $failures]} {
-        lappend lines "" "FAILED:"
-        foreach failure $failures {
-            lappend lines "  $failure"
-        }
-    }
+    set lines [with_failures $lines $failures]
     write_text doc/records/noise.txt $lines
 
     if {![llength $plots]} {
@@ -364,9 +359,7 @@ plot "@DATA@" index 0 using 1:2 with lines lw 2 title "model transient, total", 
      @FRONT@ with lines dt 3 lw 2 lc "black" title "sqrt(2) front share at 50 kHz", \
      @EN@ with lines dt 4 lc "red" title "en_nv at 50 kHz (spec .noise)"
 }]
-    if {[llength $failures]} {
-        error "noise: [llength $failures] failures, written to doc/records/noise.txt:\n[join $failures \n]"
-    }
+    fail_on noise $failures
 }
 
 lassign $argv action

@@ -127,12 +127,7 @@ proc main {corners} {
     lappend lines "" "Check: 100 kHz over DC against the model's one pole, 1 / sqrt(1 + (w tau)^2) with tau" \
         "of the card:" [format "%-8s %10s %10s %9s" corner measured "one pole" difference]
     lappend lines {*}$checks
-    if {[llength $failures]} {
-        lappend lines "" "FAILED:"
-        foreach failure $failures {
-            lappend lines "  $failure"
-        }
-    }
+    set lines [with_failures $lines $failures]
     write_text doc/records/spectrum.txt $lines
 
     set curves {}
@@ -156,9 +151,7 @@ set xrange [0:1000]
 set yrange [-280:0]
 plot @CURVES@
 }]
-    if {[llength $failures]} {
-        error "spectrum: [llength $failures] failures, written to doc/records/spectrum.txt:\n[join $failures \n]"
-    }
+    fail_on spectrum $failures
 }
 
 if {![llength $argv]} {

@@ -161,6 +161,18 @@ proc two_pole {a0 p1 p2} {
     return [list $freqs $mags $phases]
 }
 
+test read_loop-1 {frequency, magnitude and phase by name, whatever the column order} -body {
+    kdmeas::read_loop [file join $cases loop_good.dat]
+} -result {{1 10 100} {20 2 0.2} {-10 -60 -120}}
+
+test read_loop-2 {a missing phase column fails} -body {
+    kdmeas::read_loop [file join $cases loop_nophase.dat]
+} -returnCodes error -match glob -result {*loop_phase*}
+
+test read_loop-3 {a missing table fails} -body {
+    kdmeas::read_loop [file join $cases no_such_loop.dat]
+} -returnCodes error -match glob -result {kdmeas: no table at *}
+
 test phase_margin-1 {two poles, unity at 786 Hz, 51.8 deg} -body {
     lassign [kdmeas::phase_margin {*}[two_pole 1000 1 1000]] crossing margin
     list [near $crossing 786.2 3] [near $margin 51.83 0.3]

@@ -5,7 +5,7 @@ package provide kdmeas 1.0
 
 namespace eval kdmeas {
     namespace export read_text read_table column cycle_average cycle_means linfit \
-        nonlinearity_pct last_exit settle_time worst least phase_margin \
+        nonlinearity_pct last_exit settle_time worst least read_loop phase_margin \
         read_noise_parts
 }
 
@@ -275,6 +275,13 @@ proc kdmeas::Pick {values direction} {
         }
     }
     return $result
+}
+
+# a loop-gain table of the stability deck: {freqs mags phases}, the arguments
+# of phase_margin
+proc kdmeas::read_loop {path} {
+    set table [read_table $path]
+    return [list [column $table frequency] [column $table loop_mag] [column $table loop_phase]]
 }
 
 # unity crossing of a loop gain, |T| falling through 1, interpolated on log
