@@ -44,6 +44,9 @@ commit d0cda8f. The verdicts were SIGNOFF PASS for the core and SIGNOFF OPEN
 for the channel, whose only failing item was then the model_gain row, pending
 until the model was built. The model rows (model_gain and model_gbw) come from
 `make model-params` on commit 630284e, which runs the model bench at each corner.
+With the model built, `.ci/run` on a fresh clone of commit 6dee68b (2026-12-25)
+ended SIGNOFF PASS for both configurations: 28 of 28 channel rows and both
+channel faults, the core's rows, DRC, LVS and its fault.
 
 In the channel every bench simulates the core as extracted from its layout
 (Magic's capacitance extraction, parallel fingers merged), and the other blocks
