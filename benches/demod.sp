@@ -1,10 +1,10 @@
-* demod: demodulated transfer curve in both ranges
+* demod: demodulated transfer curve in the three ranges
 .include netlist/pga.spice
 .include netlist/lpf.spice
 .include netlist/kindemod.spice
 .include benches/fixture.spice
 
-.param rng=1 fs=0.005 hold=2.6m lead=0.6m
+.param rng=1 rng1=0 rng0=0 code=0 fs=0.005 hold=2.6m lead=0.6m
 .option method=gear reltol=1e-4
 
 vdd vdd 0 {vdd}
@@ -21,7 +21,9 @@ vd dctl 0 pwl(0 {-1.10*fs*(2*rng-1)}
 + {lead+6*hold} {0.75*fs*(2*rng-1)} {lead+6*hold+1u} {1.10*fs*(2*rng-1)})
 
 xfix inp inn carp carn dctl kdfixture
-xdut vdd 0 inp inn carp carn range out ref kindemod
+xrng rng1 rng0 kdrng rng1={rng1} rng0={rng0}
+xtrim ph4 ph3 ph2 ph1 ph0 kdtrim code={code}
+xdut vdd 0 inp inn carp carn range rng1 rng0 ph4 ph3 ph2 ph1 ph0 out ref kindemod
 rload out 0 50k
 cload out 0 20p
 
@@ -48,5 +50,15 @@ reset
 tran 0.4u 18.8m 0 0.4u
 let reading = v(out) - v(ref)
 wrdata demod_lo.dat reading
+
+* range x, RNG1 = RNG0 = 1
+alterparam rng=1
+alterparam rng1=1
+alterparam rng0=1
+alterparam fs=0.00125
+reset
+tran 0.4u 18.8m 0 0.4u
+let reading = v(out) - v(ref)
+wrdata demod_x.dat reading
 .endc
 .end

@@ -5,7 +5,7 @@ package require kdmeas
 set period 20e-6
 set lead 0.6e-3
 set hold 2.6e-3
-# step order of range hi; range lo runs it reversed
+# step order of ranges hi and x; range lo runs it reversed
 set fractions {-1.10 -0.75 -0.375 0 0.375 0.75 1.10}
 
 # settled reading at the end of each step, last ten carrier cycles
@@ -23,7 +23,7 @@ proc step_readings {path} {
 }
 
 set dir $env(SIGNOFF_DIR)
-foreach range {hi lo} direction {1 -1} fs {0.005 0.02} {
+foreach range {hi lo x} direction {1 -1 1} fs {0.005 0.02 0.00125} {
     set inner_x {}
     set inner_y {}
     set outer {}
@@ -58,7 +58,10 @@ foreach range {hi lo} direction {1 -1} fs {0.005 0.02} {
 
 puts [format "nl_hi_pct = %.4f" $nl(hi)]
 puts [format "nl_lo_pct = %.4f" $nl(lo)]
+puts [format "nl_x_pct = %.4f" $nl(x)]
 puts [format "ratio = %.5f" [expr {$slope(hi) / $slope(lo)}]]
+puts [format "ratio_x = %.5f" [expr {$slope(x) / $slope(hi)}]]
 puts [format "span_hi_v = %.5f" [expr {$top(hi) - $bottom(hi)}]]
 puts [format "span_lo_v = %.5f" [expr {$top(lo) - $bottom(lo)}]]
-puts [format "edge_dev_pct = %.3f" [kdmeas::worst [list $edge(hi) $edge(lo)]]]
+puts [format "span_x_v = %.5f" [expr {$top(x) - $bottom(x)}]]
+puts [format "edge_dev_pct = %.3f" [kdmeas::worst [list $edge(hi) $edge(lo) $edge(x)]]]

@@ -1,10 +1,10 @@
-* offset: balanced-bridge reading, then +FS for scale, range hi
+* offset: balanced-bridge reading, then +FS for scale, ranges hi and x
 .include netlist/pga.spice
 .include netlist/lpf.spice
 .include netlist/kindemod.spice
 .include benches/fixture.spice
 
-.param fs=0.005 tstep=1m
+.param rng1=0 rng0=0 code=0 fs=0.005 tstep=1m
 .option method=gear reltol=1e-4
 
 vdd vdd 0 {vdd}
@@ -13,7 +13,9 @@ rrange rngs range 1k
 vd dctl 0 pwl(0 0 {tstep} 0 {tstep+1u} {fs})
 
 xfix inp inn carp carn dctl kdfixture
-xdut vdd 0 inp inn carp carn range out ref kindemod
+xrng rng1 rng0 kdrng rng1={rng1} rng0={rng0}
+xtrim ph4 ph3 ph2 ph1 ph0 kdtrim code={code}
+xdut vdd 0 inp inn carp carn range rng1 rng0 ph4 ph3 ph2 ph1 ph0 out ref kindemod
 rload out 0 50k
 cload out 0 20p
 
@@ -27,5 +29,13 @@ save out ref
 tran 0.4u 3.2m 0 0.4u
 let reading = v(out) - v(ref)
 wrdata offset.dat reading
+
+alterparam rng1=1
+alterparam rng0=1
+alterparam fs=0.00125
+reset
+tran 0.4u 3.2m 0 0.4u
+let reading = v(out) - v(ref)
+wrdata offset_x.dat reading
 .endc
 .end

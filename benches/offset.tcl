@@ -1,18 +1,20 @@
-# offset post: balanced reading in % of the high-gain FS reading
+# offset post: balanced reading in % of each range's FS reading
 lappend auto_path [file join [pwd] lib]
 package require kdmeas
 
 set period 20e-6
-set table [kdmeas::read_table [file join $env(SIGNOFF_DIR) offset.dat]]
-set times [kdmeas::column $table time]
-set values [kdmeas::column $table reading]
+foreach range {hi x} file {offset.dat offset_x.dat} suffix {"" _x} {
+    set table [kdmeas::read_table [file join $env(SIGNOFF_DIR) $file]]
+    set times [kdmeas::column $table time]
+    set values [kdmeas::column $table reading]
 
-set balanced [kdmeas::cycle_average $times $values 1e-3 $period 10]
-set loaded [kdmeas::cycle_average $times $values [lindex $times end] $period 10]
-set scale [expr {$loaded - $balanced}]
-if {$scale <= 0} {
-    error "offset: the +FS step did not raise the reading ($balanced to $loaded V)"
+    set balanced [kdmeas::cycle_average $times $values 1e-3 $period 10]
+    set loaded [kdmeas::cycle_average $times $values [lindex $times end] $period 10]
+    set scale [expr {$loaded - $balanced}]
+    if {$scale <= 0} {
+        error "offset: the +FS step did not raise the range $range reading ($balanced to $loaded V)"
+    }
+    puts [format "offset%s_v = %.6f" $suffix $balanced]
+    puts [format "fs%s_v = %.5f" $suffix $scale]
+    puts [format "offset%s_pct = %.4f" $suffix [expr {100.0 * $balanced / $scale}]]
 }
-puts [format "offset_v = %.6f" $balanced]
-puts [format "fs_v = %.5f" $scale]
-puts [format "offset_pct = %.4f" [expr {100.0 * $balanced / $scale}]]

@@ -1,10 +1,10 @@
-* settle: reading after a 0 to +FS imbalance step, both ranges
+* settle: reading after a 0 to +FS imbalance step, each range
 .include netlist/pga.spice
 .include netlist/lpf.spice
 .include netlist/kindemod.spice
 .include benches/fixture.spice
 
-.param rng=1 fs=0.005 tstep=0.5m
+.param rng=1 rng1=0 rng0=0 code=0 fs=0.005 tstep=0.5m
 .option method=gear reltol=1e-4
 
 vdd vdd 0 {vdd}
@@ -13,7 +13,9 @@ rrange rngs range 1k
 vd dctl 0 pwl(0 0 {tstep} 0 {tstep+1u} {fs})
 
 xfix inp inn carp carn dctl kdfixture
-xdut vdd 0 inp inn carp carn range out ref kindemod
+xrng rng1 rng0 kdrng rng1={rng1} rng0={rng0}
+xtrim ph4 ph3 ph2 ph1 ph0 kdtrim code={code}
+xdut vdd 0 inp inn carp carn range rng1 rng0 ph4 ph3 ph2 ph1 ph0 out ref kindemod
 rload out 0 50k
 cload out 0 20p
 
@@ -34,5 +36,14 @@ reset
 tran 0.4u 4.5m 0 0.4u
 let reading = v(out) - v(ref)
 wrdata settle_lo.dat reading
+
+alterparam rng=1
+alterparam rng1=1
+alterparam rng0=1
+alterparam fs=0.00125
+reset
+tran 0.4u 4.5m 0 0.4u
+let reading = v(out) - v(ref)
+wrdata settle_x.dat reading
 .endc
 .end

@@ -10,10 +10,17 @@ vd dctl 0 0
 vsig inp bp dc 0 ac 0
 vrange rngs 0 {vdd}
 rrange rngs range 1k
+vrng1 rng1s 0 0
+rrng1 rng1s rng1 1k
+vrng0 rng0s 0 0
+rrng0 rng0s rng0 1k
 
 * amplifier and network, fdamp INN on SP for an inverting loop
-xamp vdd 0 sn sp xp xn nb pb cmx cmy fdamp
-xnet vdd 0 inp bn sp sn dp dn aop aon range pganet
+xamp vdd 0 sn sp xp xn nb pb cmx cmy rx fdamp
+xnet vdd 0 inp bn sp sn dp dn aop aon range rng1 rng0 rx pganet
+
+* DC servo, its return to SP through a probe
+xservo vdd 0 aop aon ssp sn nb pb servo
 
 * real core as the amplifier's load, real filter with OUT loaded
 xcore vdd 0 aon aop carp carn gp gn nb pb core
@@ -38,21 +45,36 @@ vmxf mf fo 0
 vinjf out mf dc 0 ac 0
 iinjf 0 mf dc 0 ac 0
 
+* The servo returns single-ended, OUT to SP and its REF to SN, so one probe
+* between its SP port and the summing node breaks its loop.
+vmxs ms ssp 0
+vinjs sp ms dc 0 ac 0
+iinjs 0 ms dc 0 ac 0
+
 .control
 set strict_errorhandling
 optran 1 1 1 0 0 0
 set wr_vecnames
 set wr_singlescale
-save v(mp) v(dp) i(vmxp) i(vinjp) v(mc) v(cmy) i(vmxc) i(vinjc) v(mf) v(out) i(vmxf) i(vinjf) v(xp) v(xn) v(sp) v(sn)
+save v(mp) v(dp) i(vmxp) i(vinjp) v(mc) v(cmy) i(vmxc) i(vinjc) v(mf) v(out) i(vmxf) i(vinjf) v(xp) v(xn) v(sp) v(sn) v(ms) i(vmxs) i(vinjs)
 * return ratio T = (Tv Ti - 1)/(Tv + Ti + 2), Tv = -v(x)/v(y), Ti = -i(x)/i(y)
 op
 let vhigh = @vdd[dc]
+set vhigh = "$&vhigh"
 
-foreach range 1 0
+* ranges hi, lo and x (RNG1 = RNG0 = 1, coded 2 here)
+foreach range 1 0 2
+  set tag = $range
   if $range = 1
-    alter vrange dc = $&vhigh
-  else
+    alter vrange dc = $vhigh
+  end
+  if $range = 0
     alter vrange dc = 0
+  end
+  if $range = 2
+    alter vrng1 dc = $vhigh
+    alter vrng0 dc = $vhigh
+    set tag = x
   end
 
   * differential loop
@@ -72,7 +94,7 @@ foreach range 1 0
   let loop = (tv*ti - 1)/(tv + ti + 2)
   let loop_mag = mag(loop)
   let loop_phase = cph(loop)*180/pi
-  wrdata stab_dm_$range loop_mag loop_phase
+  wrdata stab_dm_$tag loop_mag loop_phase
 
   * CMFB loop
   alter @vinjc[acmag] = 1
@@ -87,7 +109,7 @@ foreach range 1 0
   let loop = (tv*ti - 1)/(tv + ti + 2)
   let loop_mag = mag(loop)
   let loop_phase = cph(loop)*180/pi
-  wrdata stab_cm_$range loop_mag loop_phase
+  wrdata stab_cm_$tag loop_mag loop_phase
 
   * amplifier gain inside the closed loop, for A0 and GBW
   alter @vsig[acmag] = 1
@@ -96,8 +118,23 @@ foreach range 1 0
   let gain = (v(xp) - v(xn))/(v(sn) - v(sp))
   let loop_mag = mag(gain)
   let loop_phase = cph(gain)*180/pi
-  wrdata stab_amp_$range loop_mag loop_phase
+  wrdata stab_amp_$tag loop_mag loop_phase
 end
+
+* DC servo loop in range x, where its loop gain is highest
+alter @vinjs[acmag] = 1
+ac dec 20 0.01 10meg
+set plotv = $curplot
+alter @vinjs[acmag] = 0
+alter @iinjs[acmag] = 1
+ac dec 20 0.01 10meg
+alter @iinjs[acmag] = 0
+let tv = -{$plotv}.v(ms)/{$plotv}.v(sp)
+let ti = -i(vmxs)/i(vinjs)
+let loop = (tv*ti - 1)/(tv + ti + 2)
+let loop_mag = mag(loop)
+let loop_phase = cph(loop)*180/pi
+wrdata stab_servo_x loop_mag loop_phase
 
 * filter loop
 alter @vinjf[acmag] = 1

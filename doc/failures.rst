@@ -51,6 +51,56 @@ CM return ratio starting near -180 deg
    phase is followed continuously from the lowest frequency, and a margin outside
    -180 to 180 deg fails the bench.
 
+Range x, A0 of 88.4 dB at ff_hot
+   Range x's ratio needs A0 of 90 dB (161/A0 is 0.5% there). The two-range
+   amplifier gave 88.4 dB at ff_hot in range lo, where D1 leaves about 0.12 V
+   between the loads' and the cascodes' saturation voltages. The cascodes went
+   from 120u to 360u and the output stage from 350 to 400 uA a side. A0 is now
+   91.2 dB or more (``stab.a0_db``, ff_hot, range lo).
+
+Range x, GBW of 45 MHz at ss_hot
+   With the hi and lo compensation, range x loses (161 f/GBW)^2, 3.2% at
+   ss_hot. RX switches 2.4 pF of the 3.3 pF Miller capacitance out, and its
+   free plate is shorted to the output so it holds no charge. The gain-frequency
+   product at 50 kHz is 151 MHz at ss_hot and the loop crosses near 1 MHz with
+   77 deg or more (``stab.gbw_x_50k_mhz``, ``stab.pm_x_deg``).
+
+CM margin of 54.6 deg in range x
+   The smaller Miller capacitance moved the common-mode crossing to 6.6 MHz. A
+   10 kohm rhigh in each source of the CMFB error pair cuts its gm to a third,
+   and pm_cm is 61.7 deg or more in every range.
+
+Kelvin outputs behind the unused string
+   Taken through the unused units alone (up to 225 kohm in range lo), AOP lags
+   by a pole near 330 kHz against the core's input and route, 2% of in-phase
+   gain at 50 kHz. In ranges hi and lo a small transmission gate also ties AOP
+   to the driven tap. It carries only the load's charging current, so the
+   unused units set no gain. Reading AOP through sense gates alone, with the top
+   of the string left open, made 4 of 20 mismatch seeds fail their operating
+   point at tt.
+
+Operating points failing with the sixteen-unit string
+   The pgaac bench's operating point failed on 1 or 2 of 20 mismatch seeds at
+   tt, ss_cold and ff_hot, and the stability bench's second operating point
+   failed at ss_cold once the servo was in. The r3_cmc resistors' inner nodes
+   leave the matrix singular until gmin stepping, which then failed. pgaac sets
+   nodes on the string and outputs, and every simulation now runs with a
+   1 Tohm shunt on every node (``rshunt=1e12`` in the configuration), 1 pA at
+   1 V.
+
+DC servo sensing through resistors
+   A first servo sensed AOP and AON through 2 x 10 Mohm of rhigh. In range lo
+   the Kelvin taps sit behind 45 kohm of unused string, so the sense resistors
+   took 0.42% of range lo's gain at 50 kHz. The servo now senses through PMOS
+   source followers, each in its own well, and the worst change of the 50 kHz
+   gain is 0.05% and 0.14 deg.
+
+DC servo turning the 50 kHz phase
+   An integrator alone turns the amplifier's 50 kHz phase by its crossing over
+   50 kHz, 0.43 deg at ff_hot where the loop crosses at 373 Hz. 8 pF across the
+   midpoints of the sense resistors puts a second pole near 2 kHz, and the
+   servo's loop keeps 83.6 deg (``stab.pm_servo_deg``).
+
 Bias and low-pass filter (bias, lpfamp, lpfnet)
 -----------------------------------------------
 
@@ -174,6 +224,36 @@ Range ratio sigma of 0.44% from 42 um2 feedback units
    20 seeds at tt gave a ratio sigma of 0.0174 with 2 um by 21 um units. The
    units are 4 um by 43 um (172 um2) and the sigma is 0.0085, 3 sigma of 0.64%.
 
+Carrier-phase trim
+------------------
+
+Signal 6 deg behind the carrier
+   A quadrature imbalance read 0.10 of an in-phase one at every corner. The lag
+   bench (``signoff sim doc/plots/dsplots.toml lag``) splits it stage by stage
+   at 50 kHz. At tt in range hi the X level shifter lags 4.80 deg, because its
+   3u/2u follower at 40 uA drives the quad's gates (2 x 6000 um2). The
+   amplifier with the bridge's source resistance lags 2.07 deg net (3.07 in the
+   loop, 1.00 of lead at the pins), and the X attenuator leads 0.09 deg. On the
+   carrier side the tail pair into the quad's common-source node lags 1.01 deg
+   and the Y attenuator leads 0.21 deg. The net lag is 4.83 deg with the trim at
+   code 0 (which adds 1.10 deg), and 5.98 deg at ss_hot. The trim delays the
+   carrier to match, and the follower is left as it is, because the X-to-Y gap
+   rests partly on its overdrive.
+
+Trim R C over the corners
+   The plan gave rppd and cap_cmim a spread of 0.82 to 1.20 of typical. The
+   trim's own bench reads 0.825 (ff_hot) to 1.230 (ss_hot), so the largest step
+   is at ss_hot, not ss_cold. With 31 binary units the span at ff_hot and the
+   step at ss_hot leave a window of about 0.9% for the unit, and 362 fF sits in
+   its middle: 0.797 deg against 0.8 at ss_hot, 16.04 deg against 16 at
+   ff_hot (``signoff sim signoff/kindemod.toml phtrim``).
+
+Trim steps at the bank boundaries
+   With pass gates of one size for every bank, the step at each bank boundary
+   came out 0.025 deg off. Every switch now grows with its bank in 0.5 um
+   fingers, so each unit sees the same resistance and junction load, and the
+   fitted lag matches the bench within 0.009 deg.
+
 Testbenches
 -----------
 
@@ -241,3 +321,26 @@ Stability post stopping on the Miller fault
    measurement is left strict on purpose. Folding such a margin into -180 to 180
    deg could turn a phase that has wrapped more than once into a margin that
    passes.
+
+Model stalling at exact balance
+   With the bench bridge exactly balanced from t = 0, ngspice's step on the
+   model collapsed to 0.2 ns (0.5 ms took 5 min of CPU where 1e-6 of FS took
+   0.8 s). It needs all of: the model's fast amplifier pole (5 MHz of GBW ran
+   at 29,000 steps, 56 MHz at 500,000 for 0.05 ms), the four rhigh arms of the
+   bench bridge (one ideal arm cleared it), and an imbalance under about 1e-14.
+   The summing nodes had no capacitance in the model, where the amplifier's
+   input pair has about 5 pF. With the pair's gate capacitance (``cin``, read
+   from the pair's operating point) on each summing node, 0.5 ms at exact
+   balance takes 24,000 steps of 0.02 us. The model bench runs that point
+   (``model.balance_steps``).
+
+Model gain constant over supply
+   The transistors' gain rises about 20% per volt (E2 of the review), which
+   the core bench shows as the multiplier's km at 3.0 and 3.6 V. The model's
+   multiplier carries it as ``kvdd`` about the fitting supply, and the bench
+   compares model and transistors at both ends of the supply range.
+
+Servo upsetting the amplifier's fit
+   The model bench read Rin and Rf from the input current at 10 Hz. With the
+   servo in, its return carries part of that current there, and Rf read 565 ohm
+   in range hi. They are now read at 50 kHz, where the servo carries none.

@@ -1,12 +1,12 @@
 * fdamp
-.subckt fdamp VDD VSS INP INN OUTP OUTN NB PB CMS CMI
+.subckt fdamp VDD VSS INP INN OUTP OUTN NB PB CMS CMI RX
 
 * input stage
 XMTAIL TAIL PB VDD VDD sg13_hv_pmos w=160u l=2u ng=20 $ 200 uA, 20 PB units
 XMINP D1 INP TAIL TAIL sg13_hv_pmos w=800u l=2u ng=80 $ wide for gm and low 1/f, noise budget
 XMINN D2 INN TAIL TAIL sg13_hv_pmos w=800u l=2u ng=80 $ wide for gm and low 1/f, noise budget
-XMCASP D1 VCN S1 VSS sg13_hv_nmos w=120u l=1u ng=12 $ cascode, wide for a small Vdsat
-XMCASN D2 VCN S2 VSS sg13_hv_nmos w=120u l=1u ng=12 $ cascode, wide for a small Vdsat
+XMCASP D1 VCN S1 VSS sg13_hv_nmos w=360u l=1u ng=36 $ cascode, wide for a small Vdsat at ff_hot
+XMCASN D2 VCN S2 VSS sg13_hv_nmos w=360u l=1u ng=36 $ cascode, wide for a small Vdsat at ff_hot
 
 * Loads of 8 um length mirror a local diode rather than NB, because their 1/f
 * noise reaches the input at gm(load)/gm(pair) and falls with the square of L.
@@ -16,22 +16,38 @@ XMCFP S1 CMG VSS VSS sg13_hv_nmos w=8u l=4u ng=1 $ CMFB share, 10 uA
 XMCFN S2 CMG VSS VSS sg13_hv_nmos w=8u l=4u ng=1 $ CMFB share, 10 uA
 
 * load and cascode bias
+* At ff_hot D1 leaves about 0.12 V between the loads' and the cascodes' Vdsat,
+* and A0 in range lo rests on sharing it. Moving VCN either way costs gain there.
 XMLB NL PB VDD VDD sg13_hv_pmos w=8u l=2u ng=1 $ 10 uA
 XMLD NL NL VSS VSS sg13_hv_nmos w=16u l=8u ng=2 $ unit density at 8 um
 XMCB VCN PB VDD VDD sg13_hv_pmos w=8u l=2u ng=1 $ 10 uA
-XMCD VCN VCN VSS VSS sg13_hv_nmos w=2u l=3u ng=1 $ holds the loads about 0.35 V above VSS
+XMCD VCN VCN VSS VSS sg13_hv_nmos w=2.5u l=3u ng=1 $ holds the loads 0.35 to 0.45 V above VSS
 
 * output stage
-XMSP OUTP PB VDD VDD sg13_hv_pmos w=280u l=2u ng=35 $ 350 uA, 35 PB units
-XMSN OUTN PB VDD VDD sg13_hv_pmos w=280u l=2u ng=35 $ 350 uA, 35 PB units
+XMSP OUTP PB VDD VDD sg13_hv_pmos w=320u l=2u ng=40 $ 400 uA, 40 PB units
+XMSN OUTN PB VDD VDD sg13_hv_pmos w=320u l=2u ng=40 $ 400 uA, 40 PB units
 XMDP OUTP D1 VSS VSS sg13_hv_nmos w=240u l=1u ng=24 $ gm2 against the 16.5k range-lo load
 XMDN OUTN D2 VSS VSS sg13_hv_nmos w=240u l=1u ng=24 $ gm2 against the 16.5k range-lo load
 
 * Miller compensation
-XCCP MP OUTP cap_cmim w=46.9u l=46.9u $ 3.3 pF, GBW 40 MHz at ss_hot
-XCCN MN OUTN cap_cmim w=46.9u l=46.9u $ 3.3 pF, GBW 40 MHz at ss_hot
+* In range x (RX high, noise gain 161) the switched part is taken out, so GBW
+* rises about fourfold while the loop still crosses near 1 MHz. Its free plate
+* is then shorted to OUTP rather than left floating: the capacitor holds no
+* charge and loads neither side.
+XCCP MP OUTP cap_cmim w=24.5u l=24.5u $ 0.9 pF, kept in every range
+XCCN MN OUTN cap_cmim w=24.5u l=24.5u $ 0.9 pF, kept in every range
+XCSWP MQP OUTP cap_cmim w=40u l=40u $ 2.4 pF, 3.3 pF in all in ranges hi and lo
+XCSWN MQN OUTN cap_cmim w=40u l=40u $ 2.4 pF, 3.3 pF in all in ranges hi and lo
 XRZP D1 MP VSS rppd w=1u l=1u $ zero nulling, near 1/gm2
 XRZN D2 MN VSS rppd w=1u l=1u $ zero nulling, near 1/gm2
+
+* compensation switches
+XMXIP RXB RX VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
+XMXIN RXB RX VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMKP MP RXB MQP VSS sg13_hv_nmos w=20u l=0.45u ng=2 $ about 100 ohm at 0.8 V, adds to the nulling resistor
+XMKN MN RXB MQN VSS sg13_hv_nmos w=20u l=0.45u ng=2 $ about 100 ohm at 0.8 V, adds to the nulling resistor
+XMSHP MQP RX OUTP VSS sg13_hv_nmos w=2u l=0.45u ng=1 $ carries no current
+XMSHN MQN RX OUTN VSS sg13_hv_nmos w=2u l=0.45u ng=1 $ carries no current
 
 * common-mode sense
 XRSP OUTP CMS VSS rhigh w=1u l=135u b=0 $ 200k, light beside the 16.5k range-lo load
@@ -56,9 +72,11 @@ XRV11 V10 VSS VSS rhigh w=1u l=20.2u b=0
 
 * CMFB error amplifier
 XMET ET PB VDD VDD sg13_hv_pmos w=16u l=2u ng=2 $ 20 uA
-XMEA CMG CMI ET ET sg13_hv_pmos w=16u l=1u ng=2 $ error pair
-XMEB EB VREF ET ET sg13_hv_pmos w=16u l=1u ng=2 $ error pair
-XMEDA CMG CMG VSS VSS sg13_hv_nmos w=8u l=4u ng=1 $ x1 into the loads, keeps the CM loop below 3 MHz
+XMEA CMG CMI ESA ESA sg13_hv_pmos w=16u l=1u ng=2 $ error pair
+XMEB EB VREF ESB ESB sg13_hv_pmos w=16u l=1u ng=2 $ error pair
+XRDA ESA ET VSS rhigh w=1u l=6.8u b=0 $ 10k, a third of the pair's gm, for range x's smaller Miller cap
+XRDB ESB ET VSS rhigh w=1u l=6.8u b=0 $ 10k, a third of the pair's gm, for range x's smaller Miller cap
+XMEDA CMG CMG VSS VSS sg13_hv_nmos w=8u l=4u ng=1 $ x1 into the loads, CM loop under 2 MHz in ranges hi and lo, 5 MHz in x
 XMEDB EB EB VSS VSS sg13_hv_nmos w=8u l=4u ng=1 $ matching dummy load
 
 * wire loads
@@ -68,4 +86,6 @@ XWD1 D1 VSS cparasitic c=30f $ across the input pair to the driver
 XWD2 D2 VSS cparasitic c=30f $ across the input pair to the driver
 XWOP OUTP VSS cparasitic c=50f $ driver, Miller cap and sense
 XWON OUTN VSS cparasitic c=50f $ driver, Miller cap and sense
+XWQP MQP VSS cparasitic c=15f $ switched plate to its two switches
+XWQN MQN VSS cparasitic c=15f $ switched plate to its two switches
 .ends fdamp

@@ -10,7 +10,8 @@ rrange rngs range 1k
 vd dctl 0 pwl(
 @PWL@)
 xfix inp inn carp carn dctl kdfixture
-nk vdd 0 inp inn carp carn range out ref kdm
+* RNG1, RNG0 and the trim pins at 0: ranges hi and lo by RANGE, code 0
+nk vdd 0 inp inn carp carn range 0 0 0 0 0 0 0 out ref kdm
 rload out 0 50k
 cload out 0 20p
 

@@ -14,7 +14,8 @@ xfix bp inn carp carn dctl kdfixture
 * front end: white Gaussian noise in series with INP, where benches/noise.sp
 * puts its source, so the carrier demodulates it as it does the bridge signal
 vfe inp bp dc 0 trrandom(2 @DT_FE@ 0 @SIGMA_FE@ 0)
-nk vdd 0 inp inn carp carn range out ref kdm
+* RNG1, RNG0 and the trim pins at 0: ranges hi and lo by RANGE, code 0
+nk vdd 0 inp inn carp carn range 0 0 0 0 0 0 0 out ref kdm
 
 * filter: white Gaussian noise through the filter's pole, in series with OUT
 vff nfs 0 dc 0 trrandom(2 @DT_FF@ 0 @SIGMA_FF@ 0)

@@ -209,4 +209,38 @@ test phase_margin-8 {garbled sample fails} -body {
     kdmeas::phase_margin {1 10} {2 x} {0 -10}
 } -returnCodes error -match glob -result {*not usable}
 
+# quadrature: a 6 deg lag reads tan(6 deg) of the in-phase reading, 19.6 dB
+test quadrature-1 {a known lag and its rejection} -body {
+    set in_phase [expr {0.5 * cos(6 * acos(-1) / 180)}]
+    set quadrature [expr {0.5 * sin(6 * acos(-1) / 180)}]
+    lassign [kdmeas::quadrature $in_phase $quadrature] angle rejection
+    list [near $angle 6.0 1e-9] [near $rejection [expr {-20 * log10(tan(6 * acos(-1) / 180))}] 1e-9]
+} -result {1 1}
+
+test quadrature-2 {a lead has the other sign and the same rejection} -body {
+    lassign [kdmeas::quadrature 0.5 -0.005] angle rejection
+    list [near $angle -0.5729 1e-4] [near $rejection 40.0 1e-9]
+} -result {1 1}
+
+test quadrature-3 {no in-phase reading fails} -body {
+    kdmeas::quadrature 0 0.1
+} -returnCodes error -match glob -result {*no in-phase reading}
+
+test quadrature-4 {a garbled reading fails} -body {
+    kdmeas::quadrature 0.5 1e-3x
+} -returnCodes error -match glob -result {*not a number}
+
+test nearest-1 {the nearest of rising angles} -body {
+    list [kdmeas::nearest {0 0.65 1.3 1.95 2.6} 1.2] [kdmeas::nearest {0 0.65 1.3 1.95 2.6} 9.0] \
+        [kdmeas::nearest {0 0.65 1.3 1.95 2.6} -1.0]
+} -result {2 4 0}
+
+test nearest-2 {order does not matter, and a tie takes the lower index} -body {
+    list [kdmeas::nearest {2.6 1.95 1.3 0.65 0} 1.2] [kdmeas::nearest {0 1 2} 1.5]
+} -result {2 1}
+
+test nearest-3 {nothing to choose from, or a garbled angle, fails} -body {
+    list [catch {kdmeas::nearest {} 1.0}] [catch {kdmeas::nearest {0 x 2} 1.0}]
+} -result {1 1}
+
 cleanupTests

@@ -58,6 +58,12 @@ write_reading [file join $demod_dir demod_hi.dat] 18.8e-3 \
     "staircase \$t 0.6e-3 2.6e-3 [list $hi_targets] 2e-4"
 write_reading [file join $demod_dir demod_lo.dat] 18.8e-3 \
     "staircase \$t 0.6e-3 2.6e-3 [list $lo_targets] 2e-4"
+set x_targets {}
+foreach fraction {-1.10 -0.75 -0.375 0 0.375 0.75 1.10} {
+    lappend x_targets [expr {4.2 * 146.0 * $fraction * 0.00125}]
+}
+write_reading [file join $demod_dir demod_x.dat] 18.8e-3 \
+    "staircase \$t 0.6e-3 2.6e-3 [list $x_targets] 2e-4"
 
 test demod-1 {known slopes, bump and clipping} -body {
     lassign [run_post demod.tcl $demod_dir] status figures
@@ -69,8 +75,10 @@ test demod-1 {known slopes, bump and clipping} -body {
     # clipping at 1.1 FS: the line there is 0.803 V plus the bump's shift
     set edge [expr {100 * (0.803 + 0.0073 / 5 - 0.7) / 0.73}]
     list $status [near $nl_hi 0.8 0.01] [near $nl_lo 0.0 0.01] [near $ratio 4.0 0.001] \
-        [near $span 1.095 0.001] [near [dict get $figures edge_dev_pct] $edge 0.05]
-} -result {0 1 1 1 1 1}
+        [near $span 1.095 0.001] [near [dict get $figures edge_dev_pct] $edge 0.05] \
+        [near [dict get $figures nl_x_pct] 0.0 0.01] [near [dict get $figures ratio_x] 4.2 0.001] \
+        [near [dict get $figures span_x_v] [expr {4.2 * 1.095 / 4}] 0.001]
+} -result {0 1 1 1 1 1 1 1 1}
 
 test demod-2 {a missing range fails} -body {
     set dir [makeDirectory demod_half]
@@ -78,16 +86,22 @@ test demod-2 {a missing range fails} -body {
     lindex [run_post demod.tcl $dir] 0
 } -result 1
 
+test demod-4 {a missing range x fails} -body {
+    set dir [makeDirectory demod_two]
+    file copy -force [file join $demod_dir demod_hi.dat] [file join $demod_dir demod_lo.dat] $dir
+    lindex [run_post demod.tcl $dir] 0
+} -result 1
+
 test demod-3 {a cut-off table fails} -body {
     set dir [makeDirectory demod_short]
-    file copy -force [file join $demod_dir demod_lo.dat] $dir
+    file copy -force [file join $demod_dir demod_lo.dat] [file join $demod_dir demod_x.dat] $dir
     write_reading [file join $dir demod_hi.dat] 10e-3 {expr {0.1}}
     lindex [run_post demod.tcl $dir] 0
 } -result 1
 
-# settle: tau 0.3 ms in range hi, 0.15 ms in range lo, step at 0.5 ms
+# settle: tau 0.3 ms in range hi, 0.15 ms in range lo, 0.2 ms in range x, step at 0.5 ms
 set settle_dir [makeDirectory settle_run]
-foreach range {hi lo} tau {3e-4 1.5e-4} {
+foreach range {hi lo x} tau {3e-4 1.5e-4 2e-4} {
     write_reading [file join $settle_dir settle_$range.dat] 4.5e-3 \
         "expr {\$t < 0.5e-3 ? 0.0 : 0.73 * (1 - exp(-(\$t - 0.5e-3) / $tau)) + 0.01 * sin(2 * \$::pi * 1e5 * \$t)}"
 }
@@ -96,32 +110,77 @@ test settle-1 {1% in tau ln 100, plus at most one period of averaging} -body {
     lassign [run_post settle.tcl $settle_dir] status figures
     set t_hi [dict get $figures t_hi_ms]
     set t_lo [dict get $figures t_lo_ms]
+    set t_x [dict get $figures t_x_ms]
     list $status [expr {$t_hi > 0.3 * log(100) && $t_hi < 0.3 * log(100) + 0.025}] \
-        [expr {$t_lo > 0.15 * log(100) && $t_lo < 0.15 * log(100) + 0.025}]
-} -result {0 1 1}
+        [expr {$t_lo > 0.15 * log(100) && $t_lo < 0.15 * log(100) + 0.025}] \
+        [expr {$t_x > 0.2 * log(100) && $t_x < 0.2 * log(100) + 0.025}]
+} -result {0 1 1 1}
 
 test settle-2 {a reading that never settles fails} -body {
     set dir [makeDirectory settle_ramp]
-    foreach range {hi lo} {
+    foreach range {hi lo x} {
         write_reading [file join $dir settle_$range.dat] 4.5e-3 {expr {$t < 0.5e-3 ? 0.0 : 100 * ($t - 0.5e-3)}}
     }
     lindex [run_post settle.tcl $dir] 0
 } -result 1
 
-# offset: +5% and -5% of a 0.73 V full scale
+# powerup: 0.72 V reached with tau 1 ms after the 10 us ramp, with and without
+# a slow second part that sets the settling instead
+foreach {order slow} {1 0.0 2 0.02} {
+    test powerup-$order "settling from the ramp, second part $slow" -body {
+        set dir [makeDirectory powerup_run$order]
+        write_reading [file join $dir powerup.dat] 10e-3 \
+            "expr {0.72 * (1 - exp(-\$t / 1e-3)) - $slow * exp(-\$t / 2e-3) + 0.01 * sin(2 * \$::pi * 1e5 * \$t)}"
+        lassign [run_post powerup.tcl $dir] status figures
+        set t [dict get $figures t_powerup_ms]
+        # where the error 0.72 exp(-t/1 ms) + slow exp(-t/2 ms) falls to 1% of 0.72 V
+        set low 0.0
+        set high 20.0
+        for {set i 0} {$i < 60} {incr i} {
+            set mid [expr {($low + $high) / 2}]
+            if {0.72 * exp(-$mid) + $slow * exp(-$mid / 2) > 0.0072} {
+                set low $mid
+            } else {
+                set high $mid
+            }
+        }
+        set expected [expr {$low - 0.01}]
+        list $status [near [dict get $figures final_x_v] 0.72 0.002] [expr {$t > $expected - 0.15 && $t < $expected + 0.15}]
+    } -result {0 1 1}
+}
+
+test powerup-3 {a missing table fails} -body {
+    lindex [run_post powerup.tcl [makeDirectory powerup_missing]] 0
+} -result 1
+
+# offset: +5% and -5% of a 0.73 V full scale in range hi, the other sign and
+# 3% of a 0.72 V full scale in range x
+proc offset_reading {path offset scale} {
+    write_reading $path 3.2e-3 \
+        "expr {$offset + (\$t < 1e-3 ? 0.0 : $scale * (1 - exp(-(\$t - 1e-3) / 1e-4))) + 0.01 * sin(2 * \$::pi * 1e5 * \$t)}"
+}
+
 foreach sign {1 -1} {
     set dir [makeDirectory offset_run$sign]
-    write_reading [file join $dir offset.dat] 3.2e-3 \
-        "expr {($sign * 0.0365) + (\$t < 1e-3 ? 0.0 : 0.73 * (1 - exp(-(\$t - 1e-3) / 1e-4))) + 0.01 * sin(2 * \$::pi * 1e5 * \$t)}"
+    offset_reading [file join $dir offset.dat] [expr {$sign * 0.0365}] 0.73
+    offset_reading [file join $dir offset_x.dat] [expr {-$sign * 0.0216}] 0.72
     test offset-$sign "offset of sign $sign" -body {
         lassign [run_post offset.tcl $dir] status figures
-        list $status [near [dict get $figures offset_pct] [expr {$sign * 5.0}] 0.01]
-    } -result {0 1}
+        list $status [near [dict get $figures offset_pct] [expr {$sign * 5.0}] 0.01] \
+            [near [dict get $figures offset_x_pct] [expr {-$sign * 3.0}] 0.01]
+    } -result {0 1 1}
 }
 
 test offset-3 {a step that lowers the reading fails} -body {
     set dir [makeDirectory offset_down]
     write_reading [file join $dir offset.dat] 3.2e-3 {expr {$t < 1e-3 ? 0.0 : -0.5}}
+    offset_reading [file join $dir offset_x.dat] 0.0 0.72
+    lindex [run_post offset.tcl $dir] 0
+} -result 1
+
+test offset-5 {a missing range x fails} -body {
+    set dir [makeDirectory offset_half]
+    offset_reading [file join $dir offset.dat] 0.0 0.73
     lindex [run_post offset.tcl $dir] 0
 } -result 1
 
@@ -243,6 +302,10 @@ proc stab_tables {dir cm_one cm_zero} {
     loop_table [file join $dir stab_amp_1] 1e5 100 1e9
     loop_table [file join $dir stab_amp_0] 1e4 100 1e9
     loop_table [file join $dir stab_lpf] 1000 1 2000
+    loop_table [file join $dir stab_dm_x] 1000 1 2000
+    loop_table [file join $dir stab_cm_x] 1000 1 4000
+    loop_table [file join $dir stab_amp_x] 5e4 100 1e9
+    loop_table [file join $dir stab_servo_x] 1000 1 1e6
 }
 
 test stab-1 {margins, A0 and GBW of known loops, the worse CM range taken} -body {
@@ -252,8 +315,10 @@ test stab-1 {margins, A0 and GBW of known loops, the worse CM range taken} -body
     list $status [near [dict get $figures pm_hi_deg] 51.83 0.3] \
         [near [dict get $figures pm_lo_deg] 76.3 0.5] [near [dict get $figures pm_cm_deg] 51.83 0.3] \
         [near [dict get $figures a0_db] 80.0 0.01] [near [dict get $figures gbw_mhz] 1.0 0.02] \
-        [near [dict get $figures lpf_crossing_mhz] 9.10e-4 1e-5]
-} -result {0 1 1 1 1 1 1}
+        [near [dict get $figures lpf_crossing_mhz] 9.10e-4 1e-5] \
+        [near [dict get $figures pm_x_deg] 65.5 1.0] [near [dict get $figures gbw_x_50k_mhz] 5.0 0.01] \
+        [near [dict get $figures pm_servo_deg] 89.9 0.2] [near [dict get $figures servo_crossing_hz] 1000 20]
+} -result {0 1 1 1 1 1 1 1 1 1 1}
 
 test stab-2 {CM ranges swapped} -body {
     set dir [makeDirectory stab_b]
@@ -303,11 +368,15 @@ test coreop-3 {a state with no tail current fails} -body {
     lindex [run_post coreop.tcl $dir] 0
 } -result 1
 
-# range: 0.55 V in range hi, 0.1375 V in range lo, first-order after each switch
+# range: 0.55 V in range hi, 0.1375 V in range lo, first-order after each
+# switch; then 0.1375 V in range hi and 0.55 V in range x, 0.2 ms each way
 proc range_reading {dir tau_down tau_up} {
     write_reading [file join $dir range.dat] 10.5e-3 "expr {(\$t < 2.5e-3 ? 0.55 : \$t < 6.5e-3 ? \
         0.1375 + 0.4125 * exp(-(\$t - 2.5e-3) / $tau_down) : \
         0.55 - 0.4125 * exp(-(\$t - 6.5e-3) / $tau_up)) + 0.01 * sin(2 * \$::pi * 1e5 * \$t)}"
+    write_reading [file join $dir range_x.dat] 10.5e-3 "expr {(\$t < 2.5e-3 ? 0.1375 : \$t < 6.5e-3 ? \
+        0.55 - 0.4125 * exp(-(\$t - 2.5e-3) / 2e-4) : \
+        0.1375 + 0.4125 * exp(-(\$t - 6.5e-3) / 2e-4)) + 0.01 * sin(2 * \$::pi * 1e5 * \$t)}"
 }
 
 # to 1%: tau ln(0.4125 / 0.001375) going down, tau ln(0.4125 / 0.0055) going up,
@@ -319,17 +388,23 @@ foreach {order tau_down tau_up} {1 3e-4 1.5e-4 2 1.5e-4 3e-4} {
         lassign [run_post range.tcl $dir] status figures
         set down [expr {1e3 * $tau_down * log(300)}]
         set up [expr {1e3 * $tau_up * log(75)}]
-        set t_down [dict get $figures t_down_ms]
-        set t_up [dict get $figures t_up_ms]
+        set t_down [dict get $figures t_to_lo_ms]
+        set t_up [dict get $figures t_from_lo_ms]
+        set to_x [expr {1e3 * 2e-4 * log(75)}]
+        set from_x [expr {1e3 * 2e-4 * log(300)}]
         list $status [expr {$t_down >= $down && $t_down < $down + 0.025}] \
             [expr {$t_up >= $up && $t_up < $up + 0.025}] \
             [expr {[dict get $figures t_switch_ms] == max($t_down, $t_up)}] \
-            [near [dict get $figures ratio_switched] 4.0 0.001]
-    } -result {0 1 1 1 1}
+            [near [dict get $figures ratio_switched] 4.0 0.001] \
+            [near [dict get $figures ratio_x_switched] 4.0 0.001] \
+            [expr {[dict get $figures t_to_x_ms] >= $to_x && [dict get $figures t_to_x_ms] < $to_x + 0.025}] \
+            [expr {[dict get $figures t_from_x_ms] >= $from_x && [dict get $figures t_from_x_ms] < $from_x + 0.025}]
+    } -result {0 1 1 1 1 1 1 1}
 }
 
 test range-3 {a run cut short fails} -body {
     set dir [makeDirectory range_short]
+    range_reading $dir 3e-4 3e-4
     write_reading [file join $dir range.dat] 8e-3 {expr {0.55}}
     lindex [run_post range.tcl $dir] 0
 } -result 1
@@ -338,8 +413,16 @@ test range-4 {a missing table fails} -body {
     lindex [run_post range.tcl [makeDirectory range_missing]] 0
 } -result 1
 
+test range-6 {a missing range-x table fails} -body {
+    set dir [makeDirectory range_half]
+    range_reading $dir 3e-4 3e-4
+    file delete [file join $dir range_x.dat]
+    lindex [run_post range.tcl $dir] 0
+} -result 1
+
 test range-5 {garbled table fails} -body {
     set dir [makeDirectory range_garbled]
+    range_reading $dir 3e-4 3e-4
     file copy -force [file join $root tests cases table_garbled.dat] [file join $dir range.dat]
     lindex [run_post range.tcl $dir] 0
 } -result 1
@@ -387,6 +470,106 @@ test noise-5 {a garbled line fails} -body {
     puts $channel "onoise_n.xdut.xlpf.xamp.xm2.nsg13_hv_pmos = 2.0e-0x8"
     close $channel
     lindex [run_post noise.tcl $dir] 0
+} -result 1
+
+# phtrim: lags of atan(omega r (c0 + code cu)) with r = 101 kohm, c0 = 500 fF and
+# cu = 360 fF, plus an optional bump on one code; node tables with a dip inside a
+# code edge and steady extremes elsewhere
+proc phtrim_tables {dir bump_code bump low_file high_file} {
+    set omega [expr {2 * $::pi * 50e3}]
+    set channel [open [file join $dir phtrim_ac] w]
+    puts $channel " frequency code lag_trim lag_y"
+    for {set code 31} {$code >= 0} {incr code -1} {
+        set lag [expr {atan($omega * 101e3 * (5e-13 + $code * 3.6e-13)) * 180 / $::pi}]
+        if {$code == $bump_code} {
+            set lag [expr {$lag + $bump}]
+        }
+        puts $channel [format " 5e4 %d %.9e %.9e" $code [expr {$lag + 0.2}] $lag]
+    }
+    close $channel
+    set channel [open [file join $dir phtrim_r] w]
+    puts $channel " frequency rtrim"
+    puts $channel " 1 1.0e5"
+    close $channel
+    set names {carpt carnt platep4 platep3 platep2 platep1 platep0 platen4 platen3 platen2 platen1 platen0}
+    foreach cm {0.9 1.4} {
+        set channel [open [file join $dir phtrim_tran_$cm] w]
+        puts $channel " time $names"
+        for {set i 0} {$i <= 145} {incr i} {
+            set t [expr {$i * 1e-6}]
+            set row [lrepeat 12 1.0]
+            if {$cm eq $low_file} {
+                # a dip on platep4 just after the 105 us edge, a steady low on platen0
+                if {$i == 106} {lset row 2 -0.05}
+                if {$i == 20} {lset row 11 0.2}
+            }
+            if {$cm eq $high_file && $i == 70} {
+                lset row 0 1.9
+            }
+            puts $channel " $t $row"
+        }
+        close $channel
+    }
+}
+
+test phtrim-1 {angles, steps and the fitted lag network} -body {
+    set dir [makeDirectory phtrim_run]
+    phtrim_tables $dir -1 0 0.9 1.4
+    lassign [run_post phtrim.tcl $dir] status figures
+    set omega [expr {2 * $::pi * 50e3}]
+    set lag0 [expr {atan($omega * 101e3 * 5e-13) * 180 / $::pi}]
+    set lag31 [expr {atan($omega * 101e3 * (5e-13 + 31 * 3.6e-13)) * 180 / $::pi}]
+    set lag30 [expr {atan($omega * 101e3 * (5e-13 + 30 * 3.6e-13)) * 180 / $::pi}]
+    set lag1 [expr {atan($omega * 101e3 * (5e-13 + 3.6e-13)) * 180 / $::pi}]
+    list $status [near [dict get $figures lag0_deg] $lag0 1e-4] \
+        [near [dict get $figures span_deg] [expr {$lag31 - $lag0}] 1e-4] \
+        [near [dict get $figures step_max_deg] [expr {$lag1 - $lag0}] 1e-4] \
+        [near [dict get $figures step_min_deg] [expr {$lag31 - $lag30}] 1e-4] \
+        [near [dict get $figures r_ohm] 101e3 0.1] \
+        [near [dict get $figures c0_f] 5e-13 2e-15] [near [dict get $figures cu_f] 3.6e-13 1e-15] \
+        [expr {[dict get $figures fit_error_deg] < 0.01}] \
+        [near [dict get $figures lag0_core_deg] -0.2 1e-4]
+} -result {0 1 1 1 1 1 1 1 1 1}
+
+foreach {order low_file high_file} {1 0.9 1.4 2 1.4 0.9} {
+    test phtrim-node-$order "node extremes over both runs, order $order" -body {
+        set dir [makeDirectory phtrim_nodes$order]
+        phtrim_tables $dir 20 0.8 $low_file $high_file
+        lassign [run_post phtrim.tcl $dir] status figures
+        list $status [dict get $figures platep4_min_v] [dict get $figures platen0_min_v] \
+            [dict get $figures carpt_max_v] [dict get $figures switched_min_v] \
+            [dict get $figures steady_min_v] [dict get $figures steady_max_v] \
+            [expr {[dict get $figures step_max_deg] > 1.3}] [expr {[dict get $figures step_min_deg] < 0}]
+    } -result {0 -0.0500 0.2000 1.9000 -0.0500 0.2000 1.9000 1 1}
+}
+
+test phtrim-2 {a missing code fails} -body {
+    set dir [makeDirectory phtrim_short]
+    phtrim_tables $dir -1 0 0.9 1.4
+    set channel [open [file join $dir phtrim_ac] r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set channel [open [file join $dir phtrim_ac] w]
+    puts $channel [join [lrange $lines 0 end-1] \n]
+    close $channel
+    lindex [run_post phtrim.tcl $dir] 0
+} -result 1
+
+test phtrim-3 {a missing transient table fails} -body {
+    set dir [makeDirectory phtrim_notran]
+    phtrim_tables $dir -1 0 0.9 1.4
+    file delete [file join $dir phtrim_tran_1.4]
+    lindex [run_post phtrim.tcl $dir] 0
+} -result 1
+
+test phtrim-4 {a garbled resistance fails} -body {
+    set dir [makeDirectory phtrim_garbled]
+    phtrim_tables $dir -1 0 0.9 1.4
+    set channel [open [file join $dir phtrim_r] w]
+    puts $channel " frequency rtrim"
+    puts $channel " 1 1.0e5x"
+    close $channel
+    lindex [run_post phtrim.tcl $dir] 0
 } -result 1
 
 cleanupTests

@@ -1,6 +1,6 @@
-* model channel: demodulated gain in both ranges, from -75% to +75% FS
+* model channel: demodulated gain of one range from -75% to +75% FS, in phase or in quadrature
 .include benches/fixture.spice
-.param rng=1 fs=0.005
+.param rng=1 rng1=0 rng0=0 code=0 fs=0.005 quad=0
 
 vdd vdd 0 {vdd}
 vrange rngs 0 {vdd*rng}
@@ -8,8 +8,10 @@ rrange rngs range 1k
 
 * -75% FS until 3.2 ms, then +75% FS until 5.8 ms
 vd dctl 0 pwl(0 {-0.75*fs} 3.2m {-0.75*fs} 3.201m {0.75*fs})
-xfix inp inn carp carn dctl kdfixture
-xdut vdd 0 inp inn carp carn range out ref dut
+xfix inp inn carp carn dctl kdfixture quad={quad}
+xrng rng1 rng0 kdrng rng1={rng1} rng0={rng0}
+xtrim ph4 ph3 ph2 ph1 ph0 kdtrim code={code}
+xdut vdd 0 inp inn carp carn range rng1 rng0 ph4 ph3 ph2 ph1 ph0 out ref dut
 rload out 0 50k
 cload out 0 20p
 
@@ -18,18 +20,11 @@ set strict_errorhandling
 optran 1 1 1 0 0 0
 save out ref
 
-foreach range 1 0
-  if $range = 0
-    alterparam rng=0
-    alterparam fs=0.02
-    reset
-  end
-  tran 0.4u 5.8m 0 0.4u
-  let reading = v(out) - v(ref)
-  meas tran low avg reading from=3.0m to=3.2m
-  meas tran high avg reading from=5.6m to=5.8m
-  echo "low_$range = $&low"
-  echo "high_$range = $&high"
-end
+tran 0.4u 5.8m 0 0.4u
+let reading = v(out) - v(ref)
+meas tran low avg reading from=3.0m to=3.2m
+meas tran high avg reading from=5.6m to=5.8m
+echo "low = $&low"
+echo "high = $&high"
 .endc
 .end

@@ -1,15 +1,15 @@
 * model core: the multiplier's cycle means with the full carrier, filter as load
 .include netlist/lpf.spice
 * vxcm, the X common mode, is set by the model bench from the amplifier run
-.param fc=50k fs=0.2 frac=0
+.param fc=50k fs=0.2 frac=0 quad=0
 
 vdd vdd 0 {vdd}
 xbias vdd 0 nb pb bias
 
-* X is the amplified bridge signal, in phase with the carrier, at the
-* amplifier's output common mode
-vap aps 0 dc {vxcm} sin({vxcm} {frac*fs/2} {fc})
-van ans 0 dc {vxcm} sin({vxcm} {-frac*fs/2} {fc})
+* X is the amplified bridge signal, in phase with the carrier or, with quad=1,
+* 90 deg ahead of it, at the amplifier's output common mode
+vap aps 0 dc {vxcm} sin({vxcm} {frac*fs/2} {fc} 0 0 {90*quad})
+van ans 0 dc {vxcm} sin({vxcm} {-frac*fs/2} {fc} 0 0 {90*quad})
 rap aps aop 1k
 ran ans aon 1k
 
@@ -42,6 +42,21 @@ foreach fraction -1.1 -0.75 -0.375 0 0.375 0.75 1.1
     let common = (v(gp) + v(gn)) / 2
     meas tran gcm avg common from=20u to=100u
     echo "vgcm = $&gcm"
+  end
+end
+
+* the core's own lag of X behind the carrier, from +-75% FS in quadrature
+alterparam quad = 1
+foreach fraction -0.75 0.75
+  alterparam frac = $fraction
+  reset
+  tran 20n 100u 0 20n
+  let output = v(gp) - v(gn)
+  meas tran mean avg output from=20u to=100u
+  if $fraction = 0.75
+    echo "quad_high = $&mean"
+  else
+    echo "quad_low = $&mean"
   end
 end
 .endc

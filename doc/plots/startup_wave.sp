@@ -4,7 +4,7 @@
 .include netlist/kindemod.spice
 .include benches/fixture.spice
 
-.param tramp=1u
+.param tramp=1u rng1=0 rng0=0 code=0
 .option method=gear reltol=1e-4
 
 * the startup bench's circuit, unchanged
@@ -15,7 +15,9 @@ rrange rngs range 1k
 vd dctl 0 0
 
 xfix inp inn carp carn dctl kdfixture
-xdut vdd 0 inp inn carp carn range out ref kindemod
+xrng rng1 rng0 kdrng rng1={rng1} rng0={rng0}
+xtrim ph4 ph3 ph2 ph1 ph0 kdtrim code={code}
+xdut vdd 0 inp inn carp carn range rng1 rng0 ph4 ph3 ph2 ph1 ph0 out ref kindemod
 rload out 0 50k
 cload out 0 20p
 

@@ -6,7 +6,7 @@ package provide kdmeas 1.0
 namespace eval kdmeas {
     namespace export read_text read_table column cycle_average cycle_means linfit \
         nonlinearity_pct last_exit settle_time worst least read_loop phase_margin \
-        read_noise_parts
+        read_noise_parts quadrature nearest step_settling
 }
 
 # a whole text file, or an error that names what was missing
@@ -251,6 +251,23 @@ proc kdmeas::settle_time {times values t_step final band} {
     return [expr {max(0.0, $exit - $t_step)}]
 }
 
+# A reading's settling after t_step from a wrdata table of time and reading:
+# {final settle}, the final value over the last ten periods and the settling
+# of the per-period means to within a relative band of it
+proc kdmeas::step_settling {path t_step period band} {
+    set table [read_table $path]
+    set times [column $table time]
+    set values [column $table reading]
+    set final [cycle_average $times $values [lindex $times end] $period 10]
+    set mean_times {}
+    set means {}
+    foreach {t mean} [cycle_means $times $values 0 $period] {
+        lappend mean_times $t
+        lappend means $mean
+    }
+    return [list $final [settle_time $mean_times $means $t_step $final $band]]
+}
+
 # the largest of a list
 proc kdmeas::worst {values} {
     return [Pick $values 1]
@@ -366,4 +383,45 @@ proc kdmeas::read_noise_parts {path} {
         error "kdmeas: device parts in $path add up to [expr {sqrt($sum)}] V/rtHz, not $total"
     }
     return [dict create gain_peak [dict get $values gain_peak] total $total devices $devices]
+}
+
+# Phase error of a demodulator from the readings of an in-phase and a
+# quadrature imbalance of the same size: {angle_deg rejection_db}
+proc kdmeas::quadrature {in_phase quadrature} {
+    foreach value [list $in_phase $quadrature] {
+        if {![string is double -strict $value]} {
+            error "kdmeas: reading '$value' is not a number"
+        }
+    }
+    if {$in_phase == 0} {
+        error "kdmeas: no in-phase reading"
+    }
+    set angle [expr {atan2($quadrature, $in_phase) * 180 / acos(-1)}]
+    if {$quadrature == 0} {
+        set rejection Inf
+    } else {
+        set rejection [expr {-20 * log10(abs(double($quadrature) / $in_phase))}]
+    }
+    return [list $angle $rejection]
+}
+
+# the index of the angle nearest a target; the lower index on a tie
+proc kdmeas::nearest {angles target} {
+    if {![llength $angles]} {
+        error "kdmeas: no angles to choose from"
+    }
+    set best -1
+    set index 0
+    foreach angle $angles {
+        if {![string is double -strict $angle]} {
+            error "kdmeas: angle '$angle' is not a number"
+        }
+        set distance [expr {abs($angle - $target)}]
+        if {$best < 0 || $distance < $best_distance} {
+            set best $index
+            set best_distance $distance
+        }
+        incr index
+    }
+    return $best
 }
