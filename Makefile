@@ -9,7 +9,7 @@ BENCH ?= demod
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff pending sim demo doc-plots datasheet-plots tools-plot crossings rules layout layout-plot extracted \
+.PHONY: test unit signoff pending sim demo doc-plots datasheet-plots datasheet-figures tools-plot crossings rules layout layout-plot extracted \
 	model model-params records records-linearity records-noise records-spectrum
 
 # what CI runs
@@ -38,7 +38,7 @@ demo: tools-plot layout extracted model
 	tclsh doc/plot_demod.tcl build/demo/spec/demod/tt build/demo/demod_tt.png
 
 # every channel and block bench once at each crossing, outside CI
-CROSSING_BENCHES := demod settle noise offset supply stab range startup pgaac coreop lpfac
+CROSSING_BENCHES := demod settle noise offset supply stab range startup powerup ratiox trim pgaac coreop lpfac phtrim
 CROSSING_CORNERS := ff_cold ff_hot_low ss_cold_high ss_hot_high tt_rc_wcs tt_rc_bcs ss_cold_rc_bcs ss_hot_rc_bcs ff_hot_rc_wcs
 JOBS ?= 6
 
@@ -71,6 +71,20 @@ datasheet-plots: tools-plot layout extracted model
 		doc/startup.png "$$(cat build/dsplots/RUN), make datasheet-plots: signoff sim signoff/kindemod.toml startup --corner tt, waveforms from signoff sim doc/plots/dsplots.toml startup_wave --corner tt"
 	tclsh doc/plot_corners.tcl build/dsplots/demod build/model/params "$(MODEL_CORNERS)" doc/corners.png \
 		"$$(cat build/dsplots/RUN), make datasheet-plots: signoff sim signoff/kindemod.toml demod --corner CORNER at $(MODEL_CORNERS); gains from the model bench runs of make model-params"
+
+# the datasheet's tables of the gain's coefficients, the lag of each stage and
+# the trim's angles (about 4 minutes on 8 cores)
+FIGURE_RUNS := gain:tt gain:tt_cold gain:tt_hot gain:tt_low gain:tt_high \
+	lag:tt lag:ss_cold lag:ss_hot lag:ff_hot phtrim:tt phtrim:ss_cold phtrim:ss_hot phtrim:ff_hot
+
+datasheet-figures: layout extracted model
+	rm -rf build/figures
+	mkdir -p build/figures
+	for run in $(FIGURE_RUNS); do echo $$run | tr : ' '; done | \
+		xargs -P $(JOBS) -n 2 sh -c 'signoff sim doc/plots/dsplots.toml $$0 --corner $$1 --out build/figures/$$0/$$1 \
+			> build/figures/$$0-$$1.log 2>&1 || { tail -3 build/figures/$$0-$$1.log; exit 1; }'
+	tclsh doc/figures.tcl build/figures doc/records \
+		"commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes'), $$(date -u +%Y-%m-%d)"
 
 tools-plot:
 	@command -v gnuplot >/dev/null || { apt-get update -qq && apt-get install -y -qq gnuplot-nox; }
