@@ -8,7 +8,10 @@ built. A review of the first channel (C1 to C5) read its netlists, benches and a
 full sign-off run. The repairs of C1 to C4 changed the filter, its amplifier and
 the bench, and a fresh reviewer then read only the specification and the changed
 plan (N1 to N3). That review came after the change had been simulated, not
-before it. The table gives the failing case, its severity, what was done and the
+before it. The signed-off channel was then read as a user would (E1 to E9), the
+plan of the later work was reviewed before it was built (L1 to L5), and a fresh
+reviewer read only the specification and that plan with the changes made while
+building it (L6 to L8). L6 to L8 came after those changes had been simulated. The table gives the failing case, its severity, what was done and the
 row, bench figure or test that covers it. Rows are those of the signoff
 configuration of the channel, judged at tt, ss_cold, ss_hot and ff_hot.
 
@@ -180,3 +183,133 @@ configuration of the channel, judged at tt, ss_cold, ss_hot and ff_hot.
        1 um that the review asked for.
      - offset row (20 seeds at tt) and offset_corners row (20 seeds at each
        other corner)
+   * - E1
+     - A quadrature imbalance reads 18 to 20 dB below an in-phase one at every
+       corner. The signal path lags the carrier path by about 6 deg at tt in
+       range hi, of which the amplifier explains about 2 deg.
+     - medium
+     - The lag bench splits it by stage: the X level shifter's follower into
+       the quad's gates lags 4.8 deg (see the failure notes). A carrier-phase
+       trim (phtrim, an rppd and cap_cmim lag, PH4..PH0) delays the carrier.
+       The trim bench finds the best code of each range at each corner. The
+       model carries the core's lag and the trim.
+     - rejection_hi, rejection_lo and rejection_x rows (``trim.rej_*_db``,
+       at least 40 dB at every corner); model_phase row (model against
+       transistors within 1 deg); ``make datasheet-figures`` (``lag`` bench)
+   * - E2
+     - The gain follows the supply by about 20% per volt, and the model's gain
+       was a constant.
+     - medium
+     - The model bench fits the multiplier at 3.0 and 3.6 V and the model
+       carries ``kvdd`` about the fitting supply. The datasheet gives the
+       coefficient. A gain that does not follow the supply is left to later
+       design work.
+     - model_vdd row (range hi at 3.0 and 3.6 V, model within 2% of the
+       transistors at each corner's process and temperature)
+   * - E3
+     - The datasheet gave no number for the gain's dependence on bridge
+       resistance, temperature, supply and carrier, and said that a carrier
+       shifted by phi reads low by cos(phi).
+     - low
+     - A gain section in the datasheet, each figure from the gain bench at tt
+       and at the ends of temperature and supply, and the phase behaviour from
+       the lag and trim benches.
+     - ``make datasheet-figures`` (``doc/records/gain.txt``, ``lag.txt``,
+       ``trim.txt``)
+   * - E4
+     - The datasheet's block diagram had been rewrapped as prose.
+     - low
+     - The diagram is a literal block again.
+     - reading of the datasheet
+   * - E5
+     - The GN load is wired through about 3 ohm more metal than GP, about
+       -0.3% of FS of offset that a capacitance-only extraction cannot show.
+     - medium
+     - Open. Layout work on the core.
+     - listed in ``signoff/pending`` (core_layout_review)
+   * - E6
+     - The loads are interdigitated ABAB, not common centroid.
+     - low
+     - Open. Layout work on the core.
+     - listed in ``signoff/pending`` (core_layout_review)
+   * - E7
+     - No substrate tie ring around the quad wells, and no well capacitance in
+       the simulated netlist.
+     - medium
+     - Open. Layout work on the core.
+     - listed in ``signoff/pending`` (core_layout_review)
+   * - E8
+     - Devices fill 37% of the 99,765 um2 core.
+     - low
+     - Open. Layout work on the core.
+     - listed in ``signoff/pending`` (core_layout_review)
+   * - E9
+     - The model stalls with the bridge exactly balanced from t = 0.
+     - low
+     - The model's summing nodes carry the amplifier's input capacitance
+       (``cin``, about 5 pF from the input pair's operating point). 0.5 ms at
+       exact balance then takes about 220,000 steps, against a stall of
+       millions before and 25,000 with 1e-6 of FS. The rest is listed.
+     - model_balance row (``model.balance_steps`` at most 500,000);
+       model_balance in ``signoff/pending``
+   * - L1
+     - Range x's in-phase loss is cos^2(phi) whether trimmed or not, so 70 MHz
+       of GBW gives a ratio of 3.916.
+     - high
+     - In range x a switch takes 2.4 pF of fdamp's 3.3 pF Miller capacitance
+       out (151 MHz or more at 50 kHz), and A0 is 91 dB or more.
+     - ratio_x row; gbw_x and a0 rows; pm_x row
+   * - L2
+     - rhigh and cap_cmim make the trim's R C span 0.54 to 1.60 of typical.
+     - high
+     - rppd series resistors, 31 binary cap_cmim units of 362 fF a side. The
+       spread reads 0.825 to 1.23.
+     - trim_span, trim_step and trim_monotonic rows at every corner
+   * - L3
+     - In range x the amplifier's offset reaches X 161 times and compresses the
+       quad's gain.
+     - high
+     - A DC servo integrates AOP - AON and returns it through 1 Mohm into SP.
+     - ratio_x_mismatch row (channel, 20 seeds at ss_cold); pm_servo row
+   * - L4
+     - A serial register needs stdcells, a level shifter and a 1.2 V supply.
+     - medium
+     - No register and no logic. RNG1, RNG0 and PH4..PH0 are 3.3 V pins into
+       sg13_hv decoders, and with all at 0 the channel is the two-range one.
+     - every channel bench runs through the pins; ``pgaac`` prints the gains of
+       codes 01 and 10 beside those of RANGE
+   * - L5
+     - A register that reads back its error bit blocks read-modify-write.
+     - low
+     - Moot with L4.
+     - none
+   * - L6
+     - Every bench starts from a solved operating point, so the servo's
+       integrator is never seen starting discharged. By hand analysis it starts
+       about 1.2 V off, which puts 0.29 V at AOP - AON in range x at ss_cold,
+       decaying with 1.27 ms.
+     - medium
+     - A power-up bench ramps the supply with every capacitor discharged in
+       range x at +75% FS. The reading is within 1% 1.54 ms after the ramp at
+       ss_cold. Ranges hi and lo take longer for the servo (18 and 45 ms by the
+       same analysis), but their X offsets compress the quad by under 1%.
+     - powerup_x row (``powerup.t_powerup_ms`` at most 2 ms at every corner)
+   * - L7
+     - With its reference at 4/11 of VDD, the servo had 0.89 V of downward
+       room at 3.0 V, against 0.77 V needed in range lo for a 3 sigma offset
+       of 1.05 mV, and about 3.5 sigma of reach.
+     - low
+     - The reference is now VDD/2, about 1.3 V of room either way at 3.0 V.
+       Its 0.3 to 0.6 V above the summing nodes puts under 0.6 uA of common
+       mode into each.
+     - pm_servo row; offset and offset_x rows (20 seeds); no row yet runs a
+       4 sigma offset
+   * - L8
+     - The trim meets its step and span rows with 0.3% to spare (0.797 deg at
+       ss_hot, 16.04 deg at ff_hot), for the benches' 1 kohm carrier source
+       only.
+     - low
+     - None in the circuit: with 31 units the two rows leave a window of
+       about 0.9% for the unit. The datasheet states the carrier source that
+       the trim is specified for.
+     - trim_step and trim_span rows at every corner
