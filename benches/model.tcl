@@ -64,6 +64,22 @@ foreach range $ranges {
     set kelvin($range) [dict get $amp kelvin_$index]
 }
 set vocm [dict get $amp vocm]
+foreach range $ranges {
+    puts [format "a0_%s = %.1f" $range $a0($range)]
+    puts [format "gbw_%s_mhz = %.3f" $range [expr {$gbw($range) / 1e6}]]
+    puts [format "rf_%s_kohm = %.4f" $range [expr {$rf($range) / 1e3}]]
+    puts [format "kelvin_%s_deg = %.4f" $range $kelvin($range)]
+}
+puts [format "rin_kohm = %.4f" [expr {[dict get $amp rin_1] / 1e3}]]
+puts [format "cin_pf = %.3f" [expr {[dict get $amp cin] * 1e12}]]
+
+# an amplifier without margin is fitted no further
+if {!$stable} {
+    puts stderr "model: a loop of the channel has no phase margin ($margins deg),\
+        so the model is not fitted further nor compared with the transistors"
+    exit 0
+}
+puts [format "loop_margin_deg = %.2f" [kdmeas::least $margins]]
 
 # core at the amplifier's output common mode, at the corner's supply and at
 # both ends of the supply range; VOCM is 4/11 of the supply
@@ -121,15 +137,7 @@ puts $channel "* kindemod model parameters at $env(SIGNOFF_CORNER), written by b
 puts $channel [join $card "\n+ "]
 close $channel
 
-# the fit
-foreach range $ranges {
-    puts [format "a0_%s = %.1f" $range $a0($range)]
-    puts [format "gbw_%s_mhz = %.3f" $range [expr {$gbw($range) / 1e6}]]
-    puts [format "rf_%s_kohm = %.4f" $range [expr {$rf($range) / 1e3}]]
-    puts [format "kelvin_%s_deg = %.4f" $range $kelvin($range)]
-}
-puts [format "rin_kohm = %.4f" [expr {[dict get $amp rin_1] / 1e3}]]
-puts [format "cin_pf = %.3f" [expr {[dict get $amp cin] * 1e12}]]
+# the rest of the fit
 puts [format "km = %.5f" $km]
 puts [format "k3 = %.4f" [dict get $multiplier k3]]
 puts [format "kvdd_pct_per_v = %.3f" [expr {100 * $kvdd}]]
@@ -137,12 +145,6 @@ puts [format "core_lag_deg = %.4f" $core_lag]
 puts [format "core_offset_mv = %.4f" [expr {1e3 * [dict get $multiplier voff]}]]
 puts [format "glpf = %.4f" [dict get $filter glpf]]
 puts [format "tau_ms = %.4f" [expr {1e3 * [dict get $filter tau]}]]
-if {!$stable} {
-    puts stderr "model: a loop of the channel has no phase margin ($margins deg),\
-        so the model is not compared with the transistors and gain_err_pct is not printed"
-    exit 0
-}
-puts [format "loop_margin_deg = %.2f" [kdmeas::least $margins]]
 
 # the same demodulation on transistors and on the model
 set pins "VDD VSS INP INN CARP CARN RANGE RNG1 RNG0 PH4 PH3 PH2 PH1 PH0 OUT REF"

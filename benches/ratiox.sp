@@ -1,4 +1,4 @@
-* ratiox: demodulated gains of ranges x and hi from -75% to +75% FS
+* ratiox: gains of ranges x and hi from core output cycle means at -75% and +75% FS
 .include netlist/pga.spice
 .include netlist/lpf.spice
 .include netlist/kindemod.spice
@@ -11,8 +11,8 @@ vdd vdd 0 {vdd}
 vrange rngs 0 {vdd}
 rrange rngs range 1k
 
-* -75% FS until 3.2 ms, then +75% FS until 5.8 ms
-vd dctl 0 pwl(0 {-0.75*fs} 3.2m {-0.75*fs} 3.201m {0.75*fs})
+* balance, then 100 us each of +75% and -75% FS
+vd dctl 0 pwl(0 0 100u 0 100.01u {0.75*fs} 200u {0.75*fs} 200.01u {-0.75*fs})
 xfix inp inn carp carn dctl kdfixture
 xrng rng1 rng0 kdrng rng1={rng1} rng0={rng0}
 xtrim ph4 ph3 ph2 ph1 ph0 kdtrim code={code}
@@ -23,13 +23,15 @@ cload out 0 20p
 .control
 set strict_errorhandling
 optran 1 1 1 0 0 0
-save out ref
+save xdut.gp xdut.gn
 
-* each level read over the last ten carrier cycles before the next
-tran 0.4u 5.8m 0 0.4u
-let reading = v(out) - v(ref)
-meas tran low_hi avg reading from=3.0m to=3.2m
-meas tran high_hi avg reading from=5.6m to=5.8m
+* The filter's DC gain is common to both ranges, so the cycle means of its
+* input, which settle in microseconds, give the ratio. Each mean is taken over
+* the last four carrier cycles of its step.
+tran 0.1u 300u 0 0.1u
+let core = v(xdut.gp) - v(xdut.gn)
+meas tran high_hi avg core from=120u to=200u
+meas tran low_hi avg core from=220u to=300u
 let gain_hi = (high_hi - low_hi) / (1.5 * 0.005)
 set gain_hi = "$&gain_hi"
 
@@ -37,10 +39,10 @@ alterparam rng1=1
 alterparam rng0=1
 alterparam fs=0.00125
 reset
-tran 0.4u 5.8m 0 0.4u
-let reading = v(out) - v(ref)
-meas tran low_x avg reading from=3.0m to=3.2m
-meas tran high_x avg reading from=5.6m to=5.8m
+tran 0.1u 300u 0 0.1u
+let core = v(xdut.gp) - v(xdut.gn)
+meas tran high_x avg core from=120u to=200u
+meas tran low_x avg core from=220u to=300u
 
 let gain_x = (high_x - low_x) / (1.5 * 0.00125)
 let ratio_x = gain_x / $gain_hi
