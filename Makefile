@@ -32,7 +32,7 @@ pending:
 sim: layout extracted model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# demodulated transfer curve at tt in both ranges, plotted under build/demo
+# demodulated transfer curve at tt in the three ranges, plotted under build/demo
 demo: tools-plot layout extracted model
 	signoff sim $(CONFIG) demod --corner tt --out build/demo
 	tclsh doc/plot_demod.tcl build/demo/spec/demod/tt build/demo/demod_tt.png

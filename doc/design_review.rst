@@ -246,12 +246,13 @@ configuration of the channel, judged at tt, ss_cold, ss_hot and ff_hot.
    * - E9
      - The model stalls with the bridge exactly balanced from t = 0.
      - low
-     - The model's summing nodes carry the amplifier's input capacitance
-       (``cin``, about 5 pF from the input pair's operating point). 0.5 ms at
-       exact balance then takes about 220,000 steps, against a stall of
-       millions before and 25,000 with 1e-6 of FS. The rest is listed.
-     - model_balance row (``model.balance_steps`` at most 500,000);
-       model_balance in ``signoff/pending``
+     - The configuration gives every node a 1 Tohm shunt (``rshunt``), which
+       the channel's operating points needed too, and the model's summing
+       nodes carry the amplifier's input capacitance (``cin``). 0.5 ms at exact
+       balance takes 25,016 steps of 0.02 us at every corner, against a stall
+       of millions before. The datasheet tells users of the model to set the
+       same shunt.
+     - model_balance row (``model.balance_steps`` at most 500,000)
    * - L1
      - Range x's in-phase loss is cos^2(phi) whether trimmed or not, so 70 MHz
        of GBW gives a ratio of 3.916.

@@ -325,14 +325,15 @@ Stability post stopping on the Miller fault
 Model stalling at exact balance
    With the bench bridge exactly balanced from t = 0, ngspice's step on the
    model collapsed to 0.2 ns (0.5 ms took 5 min of CPU where 1e-6 of FS took
-   0.8 s). It needs all of: the model's fast amplifier pole (5 MHz of GBW ran
-   at 29,000 steps, 56 MHz at 500,000 for 0.05 ms), the four rhigh arms of the
-   bench bridge (one ideal arm cleared it), and an imbalance under about 1e-14.
-   The summing nodes had no capacitance in the model, where the amplifier's
-   input pair has about 5 pF. With the pair's gate capacitance (``cin``, read
-   from the pair's operating point) on each summing node, 0.5 ms at exact
-   balance takes 24,000 steps of 0.02 us. The model bench runs that point
-   (``model.balance_steps``).
+   0.8 s). It needed the model's fast amplifier pole (5 MHz of GBW ran at
+   29,000 steps, 56 MHz at 500,000 for 0.05 ms), the four rhigh arms of the
+   bench bridge (one ideal arm cleared it) and an imbalance under about 1e-14,
+   and a looser charge tolerance (chgtol 1e-12) cleared most of it. The model's
+   summing nodes now carry the input pair's gate capacitance (``cin``), which
+   they lacked, and that cut the steps tenfold. The 1 Tohm node shunt that the
+   channel's operating points need (``rshunt=1e12``) cleared the rest: the model
+   bench runs 0.5 ms at exact balance in 25,016 steps of 0.02 us at every
+   corner, with or without ``cin`` (``model.balance_steps``).
 
 Model gain constant over supply
    The transistors' gain rises about 20% per volt (E2 of the review), which

@@ -14,7 +14,7 @@ if {$title eq ""} {
 set output [exec env SIGNOFF_DIR=$run tclsh benches/demod.tcl]
 set data [file join [file dirname $png] demod_points.tmp]
 set channel [open $data w]
-foreach range {hi lo} {
+foreach range {hi lo x} {
     set count 0
     foreach {- percent reading} [regexp -all -inline -line "^reading_${range}_(\\S+) = (\\S+)$" $output] {
         puts $channel "$percent $reading"
@@ -36,7 +36,8 @@ set ylabel "OUT - REF (V)"
 set grid
 set key top left
 plot "@DATA@" index 0 using 1:2 with linespoints pt 7 ps 1.6 title "range hi (FS 5 mV)", \
-     "@DATA@" index 1 using 1:2 with linespoints pt 5 dt 2 title "range lo (FS 20 mV)"
+     "@DATA@" index 1 using 1:2 with linespoints pt 5 dt 2 title "range lo (FS 20 mV)", \
+     "@DATA@" index 2 using 1:2 with linespoints pt 9 dt 3 title "range x (FS 1.25 mV)"
 }]
 exec gnuplot << $script
 file delete $data

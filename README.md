@@ -3,11 +3,13 @@
 kindemod is a synchronous-demodulating front end for AC-excited resistive bridges
 (strain, pressure and load cells) on IHP SG13G2, built from sg13_hv devices for a
 3.0 to 3.6 V supply and -40 to 125 C. A fully differential amplifier with gains of
-40 and 10 (RANGE pin) feeds two differential active attenuators and source-follower
-level shifters into a four-quadrant PMOS Gilbert cell, which multiplies the bridge
-signal by the 50 kHz carrier. An active-RC low-pass turns the product into a DC
-reading OUT - REF of about +0.72 V at +FS in either range at tt. The datasheet
-is [doc/datasheet.rst](doc/datasheet.rst).
+160, 40 and 10 (RNG1, RNG0 and RANGE pins) feeds two differential active
+attenuators and source-follower level shifters into a four-quadrant PMOS Gilbert
+cell, which multiplies the bridge signal by the 50 kHz carrier. A DC servo keeps
+the amplifier's own offset off the multiplier, and a five-bit trim (PH4..PH0)
+delays the carrier to the signal's phase. An active-RC low-pass turns the product
+into a DC reading OUT - REF of about +0.72 V at +FS in every range at tt. The
+datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 The multiplier follows Qin and Geiger, "A +-5-V CMOS Analog Multiplier" (IEEE
 Journal of Solid-State Circuits, 1987), sections II.A to II.C: each attenuator is a
@@ -16,12 +18,14 @@ amplified signal and the 1 V carrier reach the quad while it stays in its
 square-law region.
 
 ```
-          +--------------- bias: beta multiplier and start-up, NB and PB to every block ---------------+
-          |                                                                                             |
-INP, INN -->[ pga: fdamp + pganet ]--AOP, AON-->[ atten X ]-->[ lshift X ]--XP, XN-->+---------+          |
-RANGE ---->   gain 40 or 10, Kelvin taps                                            | gilbert |--GP, GN-->[ lpf: lpfamp + lpfnet ]--> OUT, REF
-CARP, CARN ------------------------------------>[ atten Y ]-->[ lshift Y ]--YP, YN-->+---------+
-                                                \_______________________ core _______________________/
+            +--------------- bias: beta multiplier and start-up, NB and PB to every block ---------------+
+            |                                                                                             |
+RANGE, RNG1, RNG0 -->[ decoder ]--RL, RH, RX                                                              |
+INP, INN -->[ pga: fdamp + pganet, gain 160, 40 or 10 ]--AOP, AON-->[ atten X ]-->[ lshift X ]--XP, XN-->+---------+
+              ^                                    |                                                    | gilbert |--GP, GN-->[ lpf ]--> OUT, REF
+              +------------[ servo, DC only ]------+                                                    |         |
+CARP, CARN -->[ phtrim: RC lag, PH4..PH0 ]--CARPT, CARNT-->[ atten Y ]-->[ lshift Y ]--YP, YN----------->+---------+
+                                                          \____________________ core, drawn ____________________/
 ```
 
 ## Pins
@@ -30,23 +34,26 @@ CARP, CARN ------------------------------------>[ atten Y ]-->[ lshift Y ]--YP, 
 |---|---|
 | VDD, VSS | single supply, 3.0 to 3.6 V |
 | INP, INN | bridge outputs, carrier-modulated, common mode about 1.2 V, 1 kohm into each virtual ground |
-| CARP, CARN | carrier, 50 kHz sine of 1.0 V peak differential about 0.9 to 1.4 V, gates only; the testbenches take it from the bridge's excitation terminals |
-| RANGE | CMOS input, 1 selects gain 40 (FS +-5 mV), 0 selects gain 10 (FS +-20 mV) |
+| CARP, CARN | carrier, 50 kHz sine of 1.0 V peak differential about 0.9 to 1.4 V, through the trim to gates only; the testbenches take it from the bridge's excitation terminals through 1 kohm a pin |
+| RANGE, RNG1, RNG0 | static 3.3 V CMOS inputs: RNG1 RNG0 = 00 follows RANGE (1 is gain 40, FS +-5 mV; 0 is gain 10, FS +-20 mV), 01 is gain 10, 10 is gain 40, 11 is gain 160 (range x, FS +-1.25 mV) |
+| PH4..PH0 | static 3.3 V CMOS inputs, carrier-phase trim code, about 0.65 deg a code at tt |
 | OUT, REF | reading OUT - REF; REF is VDD/2 from a 20 uA rhigh divider; OUT drives 50 kohm and 20 pF |
+
+With RNG1, RNG0 and PH4..PH0 at 0 the channel is the two-range channel selected
+by RANGE, untrimmed.
 
 ## Results
 
 The table gives the worst figure over the locked corners (tt 3.3 V 27 C, ss_cold
 3.0 V -40 C, ss_hot 3.0 V 125 C, ff_hot 3.6 V 125 C), as printed by `make signoff`
 (`signoff run` on `signoff/kindemod.toml` and `signoff/core.toml`) on commit
-60ba304 (2026-12-25), and the same figures by `.ci/run` on a fresh clone of
-commit d0cda8f. The verdicts were SIGNOFF PASS for the core and SIGNOFF OPEN
-for the channel, whose only failing item was then the model_gain row, pending
-until the model was built. The model rows (model_gain and model_gbw) come from
-`make model-params` on commit 630284e, which runs the model bench at each corner.
-With the model built, `.ci/run` on a fresh clone of commit 6dee68b (2026-12-25)
-ended SIGNOFF PASS for both configurations: 28 of 28 channel rows and both
-channel faults, the core's rows, DRC, LVS and its fault.
+90d7929 (2026-12-25). Both configurations ended SIGNOFF PASS: 51 of 51 channel
+rows and its 3 faults, the core's row, DRC, LVS and its fault. The run took
+32 minutes on 8 cores. After it, the range-x mismatch ratio moved to the
+filter's input and the model bench stops after the amplifier's fit on an
+unstable amplifier, to save CPU. The ratio_x_mismatch figure below comes from
+`signoff sim signoff/kindemod.toml ratiox --corner ss_cold --samples 20` on
+commit 5ad8c41.
 
 In the channel every bench simulates the core as extracted from its layout
 (Magic's capacitance extraction, parallel fingers merged), and the other blocks
@@ -58,42 +65,66 @@ on the core's own extraction, finger by finger.
 |---|---|---|---|---|---|
 | nl_hi | at most 1 | 0.131 | % | ss_cold | extracted core |
 | nl_lo | at most 1 | 0.131 | % | ss_cold | extracted core |
-| noise | at most 25 | 19.3 | nV/rtHz | ss_hot | extracted core |
+| nl_x | at most 1 | 0.131 | % | ss_cold | extracted core |
+| noise | at most 25 | 19.4 | nV/rtHz | ss_hot | extracted core |
+| noise_x | at most 25 | 14.2 | nV/rtHz | ss_hot | extracted core |
 | ratio | 3.92 to 4.08 | 3.983 |  | ss_hot | extracted core |
-| offset | -10 to 10 | -3.09 | % | tt, 3 sigma of 20 seeds | extracted core |
-| settle_hi | at most 2 | 1.471 | ms | ss_cold | extracted core |
-| settle_lo | at most 2 | 1.471 | ms | ss_cold | extracted core |
-| idd | at most 2.4 | 1.706 | mA | tt | extracted core |
-| model_gain | -2 to 2 | 0.336 | % | ss_hot | model against the extracted core |
-| pm_hi | at least 50 | 84.4 | deg | ss_cold | extracted core |
-| pm_lo | at least 50 | 73.8 | deg | ss_cold | extracted core |
-| pm_cm | at least 50 | 75.8 | deg | ss_cold | extracted core |
+| ratio_x | 3.92 to 4.08 | 3.996 |  | ss_hot | extracted core |
+| offset | -10 to 10 | -3.72 | % | tt, 3 sigma of 20 seeds | extracted core |
+| offset_x | -10 to 10 | -3.72 | % of range-x FS | tt, 3 sigma of 20 seeds | extracted core |
+| settle_hi, settle_lo, settle_x | at most 2 | 1.471 | ms | ss_cold | extracted core |
+| idd | at most 2.4 | 1.958 | mA | tt | extracted core |
+| model_gain | -2 to 2 | -0.557 | % | ss_hot, range x | model against the extracted core |
+| pm_hi | at least 50 | 84.2 | deg | ss_cold | extracted core as load |
+| pm_lo | at least 50 | 73.5 | deg | ss_cold | extracted core as load |
+| pm_x | at least 50 | 77.1 | deg | ss_cold | extracted core as load |
+| pm_cm | at least 50 | 61.7 | deg | ff_hot | extracted core as load |
 | pm_lpf | at least 50 | 80.6 | deg | ff_hot | extracted core |
-| startup | at most 20 | 5.38 | us | ss_hot | extracted core |
-| function_typ | 0.96 to 1.44 | 1.085 | V | tt | extracted core |
+| pm_servo | at least 50 | 83.6 | deg | ff_hot | extracted core as load |
+| startup | at most 20 | 6.14 | us | ss_hot | extracted core |
+| function_typ | 0.96 to 1.44 | 1.086 | V | tt | extracted core |
 | function_all | 0.5 to 2 | 0.668 | V | ss_hot | extracted core |
-| nl_hi_stretch | at most 0.5 | 0.131 | % | ss_cold | extracted core (stretch, met) |
-| nl_lo_stretch | at most 0.5 | 0.131 | % | ss_cold | extracted core (stretch, met) |
-| noise_stretch | at most 15 | 19.3 | nV/rtHz | ss_hot | extracted core (stretch, missed) |
+| nl_hi_stretch, nl_lo_stretch, nl_x_stretch | at most 0.5 | 0.131 | % | ss_cold | extracted core (stretch, met) |
+| noise_stretch | at most 15 | 19.4 | nV/rtHz | ss_hot | extracted core (stretch, missed) |
+| noise_x_stretch | at most 15 | 14.2 | nV/rtHz | ss_hot | extracted core (stretch, met) |
 | edge | at most 5 | 0.804 | % | ss_cold | extracted core |
 | excitation | 0.998 to 1.002 | 1.000 | V | every corner | bench |
 | steer | at most 0.45 | 0.287 |  | ss_cold | extracted core |
 | steer_typ | at most 0.3 | 0.227 |  | tt | extracted core |
 | tail_headroom | at least 1.414 | 2.088 |  | ss_hot | extracted core |
-| ratio_pga | 3.92 to 4.08 | 4.006 |  | ss_cold | schematic (amplifier alone) |
-| ratio_mismatch | 3.92 to 4.08 | 4.034 |  | ss_cold, 3 sigma of 20 seeds | schematic (amplifier alone) |
+| ratio_pga | 3.92 to 4.08 | 3.991 |  | ss_hot | schematic (amplifier alone) |
+| ratio_mismatch | 3.92 to 4.08 | 3.965 |  | ss_hot, 3 sigma of 20 seeds | schematic (amplifier alone) |
+| ratio_x_pga | 3.92 to 4.08 | 3.997 |  | ss_hot | schematic (amplifier alone) |
+| ratio_x_mismatch | 3.92 to 4.08 | 3.983 |  | ss_cold, 3 sigma of 20 seeds | extracted core, at the filter's input |
+| a0 | at least 90 | 91.2 | dB | ff_hot, range lo | extracted core as load |
+| gbw_x | at least 140 | 151.1 | MHz | ss_hot | extracted core as load |
 | out_swing | at least 2.8 | 2.953 | V | ss_hot | schematic (filter alone) |
 | tau | at most 0.43 | 0.317 | ms | ss_cold | schematic (filter alone) |
-| offset_corners | -10 to 10 | -5.68 | % | ss_hot, 3 sigma of 20 seeds | extracted core |
-| range_change | at most 2 | 1.822 | ms | ss_cold | extracted core |
+| offset_corners | -10 to 10 | -7.16 | % | ss_hot, 3 sigma of 20 seeds | extracted core |
+| range_change | at most 2 | 1.824 | ms | ss_cold | extracted core |
+| powerup_x | at most 2 | 1.537 | ms | ss_cold | extracted core |
+| rejection_hi | at least 40 | 43.7 | dB | ss_hot | extracted core |
+| rejection_lo | at least 40 | 48.1 | dB | ff_hot | extracted core |
+| rejection_x | at least 40 | 45.9 | dB | ss_hot | extracted core |
+| trim_span | at least 16 | 16.04 | deg | ff_hot | extracted core as load |
+| trim_step | at most 0.8 | 0.797 | deg | ss_hot | extracted core as load |
+| trim_monotonic | at least 0.1 | 0.489 | deg | ff_hot | extracted core as load |
+| trim_plate_low, trim_plate_high | -0.3 V to 3.0 V | -0.047 to 1.986 | V | ff_hot, ss_cold | extracted core as load |
 | core_nl | at most 0.65 | 0.116 | % | ss_cold | extracted core alone |
 | model_gbw | 25 to 130 | 42.4 to 64.5 | MHz | ss_hot, ff_hot | model fitted on the amplifier's schematic |
+| model_vdd | -2 to 2 | -0.62 | % | ss_hot | model against the extracted core |
+| model_phase | -1 to 1 | 0.30 | deg | ss_hot | model against the extracted core |
+| model_balance | at most 500,000 | 25,016 | steps | every corner | model |
 
 The rows from edge on are the project's own. Noise is a `.noise` estimate at
 OUT - REF with the carrier and excitation held at their peak, because ngspice has
 no periodic noise analysis. At ss_hot the filter's share of it is 9.5 nV/rtHz
-and the front end's 16.8 nV/rtHz (`noise.filter_share_nv`). The stretch rows are
-printed and gate nothing: nonlinearity meets 0.5%, and noise misses 15 nV/rtHz.
+and the front end's 16.9 nV/rtHz (`noise.filter_share_nv`). The stretch rows are
+printed and gate nothing: nonlinearity meets 0.5%, noise meets 15 nV/rtHz in
+range x and misses it in range hi. The faults are a start-up pull-up slip
+(startup row), every Miller capacitor returned to VSS (model_gbw, 1049 MHz at
+tt) and two trim bits swapped on one side (trim_monotonic), and in the core a
+layout slip that LVS catches.
 
 ![Demodulated transfer curve at tt](doc/demod_tt.png)
 
@@ -158,6 +189,10 @@ bounds at tt alone, reached 2.56 mA at the first of these. The offset rows need
 mismatch and did not run there; one nominal run at each crossing read -1.41% of
 FS at worst.
 
+Those runs came before range x, the servo and the trim. The new benches (phtrim,
+trim, ratiox, powerup) and range x in the others have not run at the crossings
+yet, which `signoff/pending` lists.
+
 ## The model
 
 `model/kindemod.va` is a Verilog-A model of the whole channel with the IP's pins,
@@ -165,45 +200,49 @@ compiled by OpenVAF (`make model`). It is written in the channel's equations:
 
 | block | model |
 |---|---|
-| amplifier | input resistors `rin` into the summing nodes, feedback `rf_hi` or `rf_lo` by RANGE, and an open loop of gain `a0_hi` or `a0_lo` with one pole at `gbw_hi` or `gbw_lo` over A0, its outputs held at `vocm` |
-| attenuators, level shifters, Gilbert cell | the multiplier of equation (9) of Qin and Geiger, `km` Vx Vy, with a cubic term `k3` Vx^3 Vy and an offset `voff`, where Vx is the amplifier's output and Vy the carrier at CARP - CARN |
+| decoders | RANGE, RNG1, RNG0 and PH4..PH0 read as logic levels at half the supply, decoded as the channel does |
+| amplifier | input resistors `rin` into the summing nodes, each with the input pair's gate capacitance `cin`, feedback `rf_hi`, `rf_lo` or `rf_x` by range, and an open loop of gain `a0_*` with one pole at `gbw_*` over A0, its outputs held at `vocm` |
+| X path | one pole of time constant `tx_*` by range: the Kelvin outputs' lag behind the driven tap and the core's X path behind its Y path |
+| trim | the carrier through `rt` into `ct0` plus the code times `ctu` |
+| attenuators, level shifters, Gilbert cell | the multiplier of equation (9) of Qin and Geiger, `km` Vx Vy with a cubic term `k3` Vx^3 Vy and an offset `voff`, its gain scaled by 1 + `kvdd` (VDD - `vfit`) |
 | filter | gain `glpf` and one pole `tau`, OUT clipped to `out_min` and `out_max` and driven through `rout` |
 | REF, supply | a divider at `ref_ratio` of the supply behind `rref`, 10 pF, and a fixed supply current `idd` |
 
-It uses continuous-time constructs only. The model bench (`benches/model.tcl`, a
+It uses continuous-time constructs only and leaves the servo out, whose loop
+turns the 50 kHz phase by under 0.2 deg. The model bench (`benches/model.tcl`, a
 command bench of the channel's configuration) fits every parameter at the corner
 from block simulations that include the corner's header and cells:
 
 | deck | what it gives |
 |---|---|
 | `benches/stab.sp` | the phase margin of every loop, checked before the long runs |
-| `benches/model/amp.sp` | A0 and the complex open-loop gain at 50 kHz, read in the loop as (DP - DN)/(SN - SP), the input and feedback resistances from the input current, the output common mode and the supply current |
-| `benches/model/core.sp` | cycle means of the core's output with the full carrier at seven X amplitudes from -110% to +110% of a 0.2 V FS, fitted by 1, x and x^3 |
+| `benches/model/amp.sp` | in each range A0 and the complex open-loop gain at 50 kHz, read in the loop as (DP - DN)/(SN - SP), the input and feedback resistances from the input current at 50 kHz, the Kelvin outputs' lag, and the output common mode, the input pair's gate capacitance and the supply current |
+| `benches/model/core.sp` | cycle means of the core's output with the full carrier at seven X amplitudes from -110% to +110% of a 0.2 V FS, fitted by 1, x and x^3, and at +-75% in quadrature for the core's lag; again at 3.0 and 3.6 V for `kvdd` |
 | `benches/model/filter.sp` | gain from the core's outputs, the pole, the output range and the REF divider |
-| `benches/model/channel.sp` | the demodulated gain from -75% to +75% FS in both ranges, once on the transistors (extracted core) and once on the model |
+| `benches/phtrim.sp` | the trim's angle at every code, fitted by atan(w r (c0 + code cu)) |
+| `benches/model/channel.sp` | the demodulated gain from -75% to +75% FS in every range, in range hi at 3.0 and 3.6 V, and range hi's reading of a quadrature imbalance, each on the transistors (extracted core) and on the model |
+| `benches/model/balance.sp` | the model alone with the bridge exactly balanced from the start |
 
-The fitting code is the Tcl package `lib/kdfit`. The model's cubic term is
-read off cycle means of sines: with x = a sin(wt) and y = b sin(wt), the mean
-is km a b / 2 + 3 k3 a^3 b / 8 + voff. The model runs at a 0.02 us step,
-because ngspice integrates its states at the largest allowed step and the
-filter's mean reads about (w h)^2/4 low (1.6% at 0.4 us). The bench prints
-`gain_err_pct`, the larger error of the two ranges, and the fitted GBW of range
-lo for the model_gbw row.
+The fitting code is the Tcl package `lib/kdfit`, and the commands' shared deck
+handling is `benches/command.tcl`. The in-phase cycle means carry the core's lag
+as cos(phi), so `km` is the fitted gain over cos(phi). The model runs at a
+0.02 us step, because ngspice integrates its states at the largest allowed step
+and the filter's mean reads about (w h)^2/4 low (1.6% at 0.4 us).
 
-| corner | gain hi, transistors | gain hi, model | error hi | gain lo, transistors | gain lo, model | error lo | GBW lo |
-|---|---|---|---|---|---|---|---|
-| tt | 144.67 | 144.97 | 0.21% | 36.26 | 36.29 | 0.10% | 55.7 MHz |
-| ss_cold | 189.13 | 189.58 | 0.24% | 47.41 | 47.48 | 0.13% | 49.3 MHz |
-| ss_hot | 89.02 | 89.32 | 0.34% | 22.35 | 22.38 | 0.14% | 42.4 MHz |
-| ff_hot | 96.39 | 96.58 | 0.19% | 24.16 | 24.17 | 0.07% | 64.5 MHz |
+| corner | gain hi, transistors | error hi | gain lo | error lo | gain x | error x | 3.0 / 3.6 V | phase hi, transistors | model | kvdd |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 144.81 | -0.38% | 36.29 | -0.36% | 578.93 | -0.42% | +0.10% / -0.09% | 4.76 deg | 4.96 deg | 19.9%/V |
+| ss_cold | 189.43 | -0.39% | 47.50 | -0.37% | 757.51 | -0.48% | -0.39% / -0.57% | 4.98 deg | 5.20 deg | 24.4%/V |
+| ss_hot | 89.11 | -0.49% | 22.37 | -0.46% | 356.10 | -0.56% | -0.49% / -0.62% | 5.97 deg | 6.27 deg | 22.7%/V |
+| ff_hot | 96.47 | -0.37% | 24.17 | -0.36% | 385.60 | -0.37% | -0.25% / -0.37% | 4.70 deg | 4.87 deg | 18.3%/V |
 
 Gains are volts of reading per unit of bridge imbalance (OUT - REF over
-(BP - BN)/(EP - EN)), from `make model-params` on commit 630284e. The fitted
-parameters of each corner are left in `build/model/CORNER.spice` as a `.model`
-card. A planted Miller capacitor returned to VSS raises the fitted GBW of range
-lo to 1042 MHz at tt, and the model_gbw row catches it. With that fault the
-differential loops have no margin, so the bench skips the long comparison and
-model_gain is not measured.
+(BP - BN)/(EP - EN)), from the model bench in `make signoff` on commit 90d7929.
+The errors are the model's against the transistors. `make model-params` leaves
+each corner's card in `build/model/CORNER.spice`. With every Miller capacitor
+returned to VSS (the planted fault) the fitted GBW of range lo is 1049 MHz at tt
+and the bench stops after the amplifier's fit, because the differential loops
+have no margin.
 
 ### Records on the model
 
@@ -214,14 +253,15 @@ most of it one noise transient).
 
 | target | record |
 |---|---|
-| `make records-linearity` | the reading at 45 points from -110% to +110% FS, both ranges, every corner, with residuals from the line over +-75% FS (`doc/records/linearity.txt`, `doc/model_residual.png`) |
+| `make records-linearity` | the reading at 45 points from -110% to +110% FS, ranges hi and lo, every corner, with residuals from the line over +-75% FS (`doc/records/linearity.txt`, `doc/model_residual.png`) |
 | `make records-noise` | the noise of the DC reading, with the front end's `.noise` density at 50 kHz and the filter's at 1 to 10 Hz injected as seeded `trrandom` sources, a 3.28 s transient at tt and its spectrum (`doc/records/noise.txt`, `doc/model_noise.png`) |
 | `make records-spectrum` | the reading's spectrum at +75% FS in range hi, every corner (`doc/records/spectrum.txt`, `doc/model_ripple.png`) |
 
-On commit 59a9501, with the record scripts not yet committed, the model's
-largest residual over +-75% FS was 0.153% of FS (ss_cold) and 0.94% at +-110%
-FS. The DC reading's white floor was 34.0 nV/rtHz at the input at tt in the
-transient, against 36.0 nV/rtHz from the parts and 14.6 nV/rtHz for the
+The committed records were made on the two-range model of commit 59a9501 and
+were not rerun with range x, the trim and the supply coefficient. Then the
+model's largest residual over +-75% FS was 0.153% of FS (ss_cold) and 0.94% at
++-110% FS. The DC reading's white floor was 34.0 nV/rtHz at the input at tt in
+the transient, against 36.0 nV/rtHz from the parts and 14.6 nV/rtHz for the
 specification's 50 kHz estimate. The difference is the front end's noise folding
 in from both sidebands of the carrier and the filter's own noise, whose flicker
 part sets most of the 0.15 uV rms over 0.1 to 10 Hz. The ripple at 100 kHz was
@@ -230,17 +270,18 @@ part sets most of the 0.15 uV rms over 0.1 to 10 Hz. The ripple at 100 kHz was
 ## Open items
 
 Everything not met or not built yet is listed in `signoff/pending`, which CI
-prints: the noise transient at the corners other than tt, a stall of the
-model's steps once seen at exact balance, the flicker noise of the DC reading
-that no row bounds, the X-to-Y
-gap's reliance on a follower overdrive, the start-up bench's probes by device
-name, two findings on the kit's own DRC deck and extraction, and one on
-`signoff sim`'s judging of a row limited to other corners. The Miller
-fault is registered against model_gbw alone. The stability rows fail on it too,
-but as not measured, because the stability post stops on a common-mode margin
-outside -180 to 180 deg (see the failure notes), and signoff counts that as no
-catch. The design has no logic, because RANGE is a static pin into transistor inverters, so the logic
-checks have nothing to judge.
+prints: the noise transient at the corners other than tt, the records and the
+crossings not yet rerun with range x, the servo and the trim, the flicker noise
+of the DC reading that no row bounds, the X-to-Y gap's reliance on a follower
+overdrive, the probes by device name in the start-up and model benches, the
+review's findings on the core's layout (E5 to E8), two findings on the kit's own
+DRC deck and extraction, and one on `signoff sim`'s judging of a row limited to
+other corners. The Miller fault is registered against model_gbw alone. The
+stability rows fail on it too, but as not measured, because the stability post
+stops on a common-mode margin outside -180 to 180 deg (see the failure notes),
+and signoff counts that as no catch. The design has no logic, because the range
+and trim codes are static pins into sg13_hv decoders, so the logic checks have
+nothing to judge.
 
 ## Tools
 
@@ -267,11 +308,12 @@ The project needs these on the machine:
 | `make model-params` | runs the model bench at every corner and leaves each corner's `.model` card in `build/model/` |
 | `make records` | the long records on the model (outside CI, about 29 minutes) |
 | `make datasheet-plots` | remakes the datasheet's start-up and corner plots (about 4 minutes) |
+| `make datasheet-figures` | the datasheet's tables of the gain's coefficients, each stage's lag and the trim's angles, into `doc/records/` (about 4 minutes) |
 | `make extracted` | extracts the core with signoff and merges its parallel fingers into `build/extracted/core_merged.spice` |
 | `make rules` | own LU.b and wide-metal checks on the core |
 | `make signoff` | the sign-off runs alone |
 | `make sim BENCH=settle CORNER=ss_cold` | one bench at one corner |
-| `make demo` | the demodulated transfer curve at tt in both ranges, plotted to `build/demo/demod_tt.png` |
+| `make demo` | the demodulated transfer curve at tt in the three ranges, plotted to `build/demo/demod_tt.png` |
 | `make doc-plots` | remakes the committed transfer-curve plot |
 | `make layout-plot` | remakes the committed layout plot |
 | `make crossings` | every bench once at each crossing, and `doc/crossings.rst` (outside CI, about 20 minutes on 8 cores) |
@@ -283,11 +325,11 @@ calls it.
 
 | folder | contents |
 |---|---|
-| `netlist/` | one hand-written SPICE subcircuit a block: bias, fdamp, pganet, pga, atten, lshift, gilbert, core, lpfamp, lpfnet, lpf, kindemod |
-| `benches/` | ngspice testbenches and their Tcl post scripts; `fixture.spice` is the bench bridge and carrier feed; `model/` holds the model bench's decks |
+| `netlist/` | one hand-written SPICE subcircuit a block: bias, fdamp, pganet, servo, pga, phtrim, atten, lshift, gilbert, core, lpfamp, lpfnet, lpf, kindemod |
+| `benches/` | ngspice testbenches and their Tcl post scripts; `fixture.spice` is the bench bridge, the carrier feed and the code pins; `model/` and `trim/` hold the command benches' decks |
 | `layout/` | the core's Magic script and the finger merge of its extraction |
 | `rules/` | own measurement of LU.b and the wide-metal spacing rules |
-| `lib/kdmeas/` | the measurement package: cycle averages, least-squares fit and its largest residual, settling as the last exit from a band, phase margin, noise parts |
+| `lib/kdmeas/` | the measurement package: cycle averages, least-squares fit and its largest residual, settling as the last exit from a band, phase margin, noise parts, quadrature angle and rejection, nearest trim code |
 | `lib/kdfit/` | the model's parameter fits: named values from a simulator log, the odd cubic, the multiplier of equation (9), the one-pole amplifier, the gain error |
 | `model/` | the Verilog-A model |
 | `records/` | the decks and scripts of the long records on the model |
