@@ -119,7 +119,7 @@ records: records-linearity records-noise records-spectrum
 records-linearity: tools-plot model
 	rm -rf build/records/linearity
 	mkdir -p build/records/linearity
-	-for corner in $(MODEL_CORNERS); do for range in hi lo; do echo $$corner $$range; done; done | \
+	-for corner in $(MODEL_CORNERS); do for range in hi lo x; do echo $$corner $$range; done; done | \
 		xargs -P $(JOBS) -n 2 sh -c 'tclsh records/linearity.tcl run $$0 $$1 > build/records/linearity/$$0_$$1.log 2>&1 \
 			|| { tail -3 build/records/linearity/$$0_$$1.log; exit 1; }'
 	tclsh records/linearity.tcl report $(MODEL_CORNERS)

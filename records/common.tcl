@@ -8,7 +8,7 @@ set root [pwd]
 set corner_settings [kdrec::corners signoff/kindemod.limits.toml]
 
 set period 20e-6
-set full_scale {hi 0.005 lo 0.02}
+set full_scale {hi 0.005 lo 0.02 x 0.00125}
 
 # the model's card at a corner, from make model-params
 proc card {corner} {
@@ -30,7 +30,7 @@ proc card_value {corner name} {
 
 # A corner's deck header: the kit's libraries from the header signoff wrote for
 # the model bench, supply and temperature from signoff/kindemod.limits.toml
-# (the header must agree), and the project's reltol, as signoff runs.
+# (the header must agree), and the project's options, as signoff runs.
 proc header {corner} {
     if {![dict exists $::corner_settings $corner]} {
         error "records: no corner $corner in signoff/kindemod.limits.toml"
@@ -63,7 +63,7 @@ proc header {corner} {
                 the limits $value"
         }
     }
-    lappend result ".option reltol=1e-4" ".temp $temp" ".param vdd=$vdd"
+    lappend result ".option reltol=1e-4 rshunt=1e12" ".temp $temp" ".param vdd=$vdd"
     return $result
 }
 
@@ -151,12 +151,6 @@ proc gnuplot {script} {
 
 # ---- staircases of imbalance on the model, for the linearity record and the noise record's gain
 
-# An exactly balanced bridge leaves the model's states at zero, where ngspice's
-# step control collapses (0.2 ns steps), so the zero point is 1e-7 of FS.
-proc nudged {fraction} {
-    expr {$fraction == 0 ? 1e-7 : $fraction}
-}
-
 # Each point holds 10 filter time constants in whole carrier cycles, the first
 # twice that. A staircase of equal steps lags by the same amount at every point,
 # which goes into the fitted offset; 10 tau leave 5e-6 FS of it.
@@ -172,7 +166,7 @@ proc staircase {fractions fs hold lead} {
     set t $lead
     set index 0
     foreach fraction $fractions {
-        set d [expr {[nudged $fraction] * $fs}]
+        set d [expr {$fraction * $fs}]
         if {$index == 0} {
             lappend pwl "+ 0 $d"
         } else {
@@ -193,8 +187,10 @@ proc run_stairs {corner range dir fractions tmax} {
     set fs [dict get $::full_scale $range]
     lassign [staircase $fractions $fs $hold $lead] pwl ends
     file mkdir $dir
+    set pins [dict get {hi {1 0 0} lo {0 0 0} x {1 1 1}} $range]
     deck linearity.sp $dir linearity $corner {} [list @CARD@ [card $corner] \
-        @RNG@ [expr {$range eq "hi" ? 1 : 0}] @PWL@ $pwl @TSTOP@ [expr {[lindex $ends end] + 2e-6}] @TMAX@ $tmax]
+        @RNG@ [lindex $pins 0] @RNG1@ [lindex $pins 1] @RNG0@ [lindex $pins 2] \
+        @PWL@ $pwl @TSTOP@ [expr {[lindex $ends end] + 2e-6}] @TMAX@ $tmax]
     simulate $dir linearity $corner
     return $ends
 }

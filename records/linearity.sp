@@ -5,13 +5,17 @@
 vdd vdd 0 {vdd}
 vrange rngs 0 {vdd*@RNG@}
 rrange rngs range 1k
+vrng1 rng1s 0 {vdd*@RNG1@}
+rrng1 rng1s rng1 1k
+vrng0 rng0s 0 {vdd*@RNG0@}
+rrng0 rng0s rng0 1k
 
 * the imbalance holds each point, stepping in 1 us
 vd dctl 0 pwl(
 @PWL@)
 xfix inp inn carp carn dctl kdfixture
-* RNG1, RNG0 and the trim pins at 0: ranges hi and lo by RANGE, code 0
-nk vdd 0 inp inn carp carn range 0 0 0 0 0 0 0 out ref kdm
+* trim pins at 0, code 0
+nk vdd 0 inp inn carp carn range rng1 rng0 0 0 0 0 0 out ref kdm
 rload out 0 50k
 cload out 0 20p
 

@@ -18,7 +18,7 @@ proc Run {corner range dir} {
     set result [readings $dir $ends]
     set channel [open [file join $dir points.txt] w]
     foreach fraction $::fractions reading $result {
-        puts $channel [format "%.9g %.9g" [expr {100.0 * [nudged $fraction]}] $reading]
+        puts $channel [format "%.9g %.9g" [expr {100.0 * $fraction}] $reading]
     }
     close $channel
 }
@@ -57,7 +57,7 @@ proc report {corners} {
     set plot_data [file join $::out_dir residuals.dat]
     set data [open $plot_data w]
     set blocks {}
-    foreach range {hi lo} {
+    foreach range {hi lo x} {
         foreach corner $corners {
             if {[catch {points $corner $range} result]} {
                 lappend failures "$corner range $range: [failure [file join $::out_dir ${corner}_$range] $result]"
@@ -104,12 +104,13 @@ proc report {corners} {
         "" \
         "How: benches/fixture.spice feeds the bridge at 1.0 V peak and 50 kHz; the imbalance" \
         "steps through 45 points, -110% to +110% of FS in steps of 5% (FS 5 mV in range hi," \
-        "20 mV in range lo), one transient a corner and range. Each point holds 10 filter" \
+        "20 mV in range lo, 1.25 mV in range x), one transient a corner and range, trim code 0." \
+        "Each point holds 10 filter" \
         "time constants in whole carrier cycles (20 at the first), and its reading is OUT - REF" \
         "averaged over the hold's last 10 carrier cycles (kdmeas::cycle_average). A least-squares" \
         "line over the 31 points within +-75% FS gives the gain and offset; a residual is the" \
-        "reading less the line, in % of the line's FS reading. The zero point is taken at 1e-7 FS:" \
-        "at an exact balance ngspice's step control collapses on the model (0.2 ns steps)." \
+        "reading less the line, in % of the line's FS reading. The zero point is an exact balance," \
+        "which the 1 Tohm node shunt of the project's options keeps from stalling ngspice's step." \
         "Maximum step 0.02 us, where the filter's mean reads low by about 0.014% of the ripple." \
         "" \
         "gain: reading per volt of bridge output (peak); FS: the line's reading at +FS;" \
@@ -118,14 +119,14 @@ proc report {corners} {
         [format "%-8s %-5s %9s %10s %10s %11s %11s" corner range gain "FS (V)" "offset (mV)" \
             "worst 75%" "worst 110%"]]
     lappend lines {*}$summary
-    lappend lines "" "Cross-check: the secant gain from -75% to +75% FS against gain_model_hi and _lo of the" \
+    lappend lines "" "Cross-check: the secant gain from -75% to +75% FS against gain_model_hi, _lo and _x of the" \
         "model bench (benches/model.tcl, the same fixture and step, command.log of make model-params)." \
         "The bench averages +75% FS from 2.4 to 2.6 ms after its step, under 8.2 time constants at" \
         "ss_cold (0.317 ms), so its gain there is short by about 0.04%; this record holds 10." \
         [format "%-8s %-5s %9s %9s %9s" corner range secant bench difference]
     lappend lines {*}$checks
     set lines [with_failures $lines $failures]
-    foreach range {hi lo} {
+    foreach range {hi lo x} {
         if {![dict exists $blocks $range]} {
             continue
         }
@@ -149,7 +150,7 @@ proc report {corners} {
 
     set plots {}
     set block 0
-    foreach range {hi lo} {
+    foreach range {hi lo x} {
         set curves {}
         foreach corner [expr {[dict exists $blocks $range] ? [dict get $blocks $range] : {}}] {
             lappend curves "\"$plot_data\" index $block using 1:2 with linespoints pt 7 ps 0.5 title \"$corner\""
@@ -159,10 +160,10 @@ proc report {corners} {
         lappend plots $range [expr {[llength $curves] ? [join $curves ", "] : "NaN notitle"}]
     }
     gnuplot [string map [list @PNG@ doc/model_residual.png @HI@ [dict get $plots hi] \
-        @LO@ [dict get $plots lo] @RUN@ [lindex $lines 0]] {
-set terminal pngcairo size 640,400 font ",9" noenhanced
+        @LO@ [dict get $plots lo] @X@ [dict get $plots x] @RUN@ [lindex $lines 0]] {
+set terminal pngcairo size 900,400 font ",9" noenhanced
 set output "@PNG@"
-set multiplot layout 1,2 title "Model residual from the line over +-75% FS\n@RUN@"
+set multiplot layout 1,3 title "Model residual from the line over +-75% FS\n@RUN@"
 set xlabel "input (% of FS)"
 set ylabel "residual (% of FS)"
 set grid
@@ -172,6 +173,8 @@ set title "range hi (FS 5 mV)"
 plot @HI@
 set title "range lo (FS 20 mV)"
 plot @LO@
+set title "range x (FS 1.25 mV)"
+plot @X@
 unset multiplot
 }]
     fail_on linearity $failures
@@ -181,8 +184,8 @@ lassign $argv action
 switch -- $action {
     run {
         lassign $argv - corner range
-        if {$range ni {hi lo}} {
-            error "usage: tclsh records/linearity.tcl run CORNER hi|lo"
+        if {$range ni {hi lo x}} {
+            error "usage: tclsh records/linearity.tcl run CORNER hi|lo|x"
         }
         run $corner $range
     }
