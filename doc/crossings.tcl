@@ -42,8 +42,9 @@ foreach file {signoff/kindemod.limits.toml signoff/kindemod.toml} {
 }
 
 # bench figures shown beside the rows: the offset of one nominal run (the offset
-# rows need mismatch), the X and Y common modes at the core and the filter's noise
-set informative {offset.offset_pct coreop.xcm_v coreop.ycm_v noise.filter_share_nv}
+# rows need mismatch), range x's ratio of one nominal run (its row needs
+# mismatch), the X and Y common modes at the core and the filter's noise
+set informative {offset.offset_pct offset.offset_x_pct ratiox.ratio_x coreop.xcm_v coreop.ycm_v noise.filter_share_nv}
 
 # one log per corner and bench: the row lines that signoff sim printed
 set corners {}

@@ -458,19 +458,21 @@ span covers at every corner for the lag that the channel adds.
 Typical curves
 --------------
 
-The transfer curve comes from the sign-off run on commit 90d7929. The other
-curves were made before range x, the servo and the trim were added, on the
-two-range channel of the commits they name, and were not remade since.
+The transfer curve comes from the sign-off run on commit 90d7929, and the
+records on the model from ``make records`` on commit 168f1bc (whose uncommitted
+changes were documents only). The corner and start-up plots were made before
+range x, the servo and the trim were added, on the two-range channel of the
+commits they name, and were not remade since.
 
 Transfer and residual
    The demodulated reading at tt on transistors, the three ranges, -110% to
    +110% FS (the demod bench of ``make signoff`` on commit 90d7929, plotted by
    ``doc/plot_demod.tcl``; ``make doc-plots`` remakes it), and the model's
    residual from its line over +-75% FS at 45 points a range and corner
-   (``make records-linearity`` on commit 59a9501 with the record scripts
-   uncommitted, table in ``doc/records/linearity.txt``). The model's residual
-   over +-75% FS is at most 0.153% of FS (ss_cold), and at +-110% FS it reaches
-   0.94% (ss_cold). The transistors read 0.131% and 0.804% there.
+   (``make records-linearity``, table in ``doc/records/linearity.txt``). The
+   model's residual over +-75% FS is at most 0.151% of FS (ss_cold), and at
+   +-110% FS it reaches 0.93% (ss_cold), alike in the three ranges. The
+   transistors read 0.131% and 0.804% there.
 
    .. image:: demod_tt.png
 
@@ -487,24 +489,23 @@ Span and gain over the corners
    .. image:: corners.png
 
 Noise of the DC reading
-   ``make records-noise`` on commit 59a9501 with the record scripts uncommitted
-   (``doc/records/noise.txt``). The front end's density at 50 kHz and the
-   filter's at 1 to 10 Hz, both from ``.noise`` on transistors, drive seeded
-   ``trrandom`` sources in a 3.3 s transient of the model at tt. Referred to
-   the input, the DC reading's white floor is 34.0 nV/rtHz in the transient
-   against 36.0 nV/rtHz from the parts, because the front end's noise folds in
-   from both sidebands of the carrier (a factor of sqrt 2) and the filter adds
-   its own. The filter's 1/f noise dominates below 10 Hz. With its own shape
-   the noise over 0.1 to 10 Hz is 0.15 uV rms at tt and 0.28 uV rms at ss_hot
-   at the input (0.003% and 0.006% of range-hi FS), from the parts alone at the
-   corners other than tt. The specification's noise row is the ``.noise``
-   estimate at 50 kHz (14.6 nV/rtHz at tt), which holds neither effect.
+   ``make records-noise`` (``doc/records/noise.txt``). The front end's density
+   at 50 kHz and the filter's at 1 to 10 Hz, both from ``.noise`` on
+   transistors, drive seeded ``trrandom`` sources in a 3.3 s transient of the
+   model at tt, range hi. Referred to the input, the DC reading's white floor
+   is 34.1 nV/rtHz in the transient against 36.1 nV/rtHz from the parts,
+   because the front end's noise folds in from both sidebands of the carrier
+   (a factor of sqrt 2) and the filter adds its own. The filter's 1/f noise
+   dominates below 10 Hz. With its own shape the noise over 0.1 to 10 Hz is
+   0.15 uV rms at tt and 0.28 uV rms at ss_hot at the input (0.003% and 0.006%
+   of range-hi FS), from the parts alone at the corners other than tt. The
+   specification's noise row is the ``.noise`` estimate at 50 kHz
+   (14.6 nV/rtHz at tt), which holds neither effect.
 
    .. image:: model_noise.png
 
 Carrier ripple
-   The model's reading at +75% FS in range hi (``make records-spectrum`` on
-   commit 59a9501 with the record scripts uncommitted,
+   The model's reading at +75% FS in range hi (``make records-spectrum``,
    ``doc/records/spectrum.txt``). The 100 kHz ripple is 0.5% to 1.5% of the DC
    reading (ff_hot, where tau is shortest), and 200 kHz is 60 to 70 dB lower.
    Every other line is at the simulation's floor, because the model's
@@ -582,13 +583,13 @@ What is not covered
 - The supply current is bounded at tt only. It reaches 2.91 mA at ff_hot
   (``signoff sim signoff/kindemod.toml supply --corner ff_hot`` on commit
   5ad8c41).
-- The trim's step and span meet their own rows with about 0.3% to spare, for a
-  carrier source of 1 kohm a pin, and were not run with mismatch.
+- The trim's step and span meet their own rows at the locked corners with about
+  0.3% to spare, for a carrier source of 1 kohm a pin, and were not run with
+  mismatch. At four crossings of ``make crossings`` (commit f2c322a), with the
+  trim's passives low and cold, the span falls to 15.65 to 15.997 deg.
 - The start-up bench and the model bench read devices by schematic names, so
   the bias and the amplifier can't be drawn without new probes.
 - The X-to-Y level gap of the core rests partly on the X follower's overdrive.
   The tail headroom row holds over the corners and the crossings.
-- The crossings and the long records on the model were run before range x, the
-  servo and the trim were added.
 - Two findings on the kit's own DRC deck and extraction stand open (see the
   README).

@@ -248,6 +248,19 @@ Trim R C over the corners
    its middle: 0.797 deg against 0.8 at ss_hot, 16.04 deg against 16 at
    ff_hot (``signoff sim signoff/kindemod.toml phtrim``).
 
+Trim span short at four crossings
+   ``make crossings`` on commit f2c322a read the span at 15.65 deg (ff, 3.6 V,
+   -40 C), 15.66 (ss, 3.0 V, -40 C, res and cap bcs), 15.79 (tt, res and cap
+   bcs) and 15.997 (ff, 3.0 V, 125 C) against 16, while the largest step reached
+   0.799 deg at ss, 3.6 V, 125 C. Cold rppd and low passives take R C to about
+   0.80 of typical, so it spans 0.80 to 1.23. The angle of one RC is
+   atan(w R C), whose steps shrink by cos^2 of the angle, so with 31 equal
+   units the span at the low end can't exceed about 31 x 0.97 / 1.54 = 19.5
+   times the largest step at the high end, short of the 20 that 16 deg and
+   0.8 deg need. A two-section RC ladder, whose second-order term offsets the
+   compression, would widen the window. It is not built, and the miss is
+   listed in ``signoff/pending``. The locked corners hold.
+
 Trim steps at the bank boundaries
    With pass gates of one size for every bank, the step at each bank boundary
    came out 0.025 deg off. Every switch now grows with its bank in 0.5 um

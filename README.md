@@ -181,17 +181,18 @@ at 3.0 V and 125 C, ss at 3.6 V at both temperatures, and tt, ss and ff with res
 and cap at the extreme opposite to the transistors. `doc/crossings.tcl` writes
 the results to `doc/crossings.rst`, which names its run.
 
-On commit afa80a1 every row that holds at every corner held at all nine
-crossings. The narrowest were function_all at 0.539 V against 0.5 V (ss, 3.0 V,
-125 C, res and cap bcs), range_change at 1.82 ms (ss, 3.6 V, -40 C) and noise at
-18.5 nV/rtHz (ss, 3.6 V, 125 C). The supply current, which the specification
-bounds at tt alone, reached 2.56 mA at the first of these. The offset rows need
-mismatch and did not run there; one nominal run at each crossing read -1.41% of
-FS at worst.
-
-Those runs came before range x, the servo and the trim. The new benches (phtrim,
-trim, ratiox, powerup) and range x in the others have not run at the crossings
-yet, which `signoff/pending` lists.
+`make crossings` on commit f2c322a, with range x, the servo and the trim, ran
+every bench at all nine crossings. Every row that holds at every locked corner
+held there but one: the trim's span read 15.65 to 15.997 deg against 16 at four
+crossings where the trim's rppd and cap_cmim are low and the rppd is cold (ff at
+3.6 V and -40 C, ss at 3.0 V and -40 C with res and cap bcs, tt with res and cap
+bcs, ff at 3.0 V and 125 C), which `signoff/pending` lists with its cause. The
+narrowest of the rest were the trim's largest step at 0.799 deg against 0.8 (ss,
+3.6 V, 125 C), range_change at 1.82 ms (ss, 3.6 V, -40 C), function_all at
+0.540 V against 0.5 V (ss, 3.0 V, 125 C, res and cap bcs) and noise at
+18.5 nV/rtHz (ss, 3.6 V, 125 C). The supply current, which the specification bounds at tt alone,
+reached 2.95 mA (ss, 3.0 V, 125 C, res and cap bcs). The offset rows need
+mismatch and did not run there.
 
 ## The model
 
@@ -248,30 +249,32 @@ have no margin.
 
 The records too long for CI run on the model with the cards of
 `make model-params`, and each writes a small table under `doc/records/` that
-names its run. `make records` runs all three (about 29 minutes on this machine,
+names its run. `make records` runs all three (about 50 minutes on this machine,
 most of it one noise transient).
 
 | target | record |
 |---|---|
-| `make records-linearity` | the reading at 45 points from -110% to +110% FS, ranges hi and lo, every corner, with residuals from the line over +-75% FS (`doc/records/linearity.txt`, `doc/model_residual.png`) |
+| `make records-linearity` | the reading at 45 points from -110% to +110% FS, every range, every corner, with residuals from the line over +-75% FS (`doc/records/linearity.txt`, `doc/model_residual.png`) |
 | `make records-noise` | the noise of the DC reading, with the front end's `.noise` density at 50 kHz and the filter's at 1 to 10 Hz injected as seeded `trrandom` sources, a 3.28 s transient at tt and its spectrum (`doc/records/noise.txt`, `doc/model_noise.png`) |
 | `make records-spectrum` | the reading's spectrum at +75% FS in range hi, every corner (`doc/records/spectrum.txt`, `doc/model_ripple.png`) |
 
-The committed records were made on the two-range model of commit 59a9501 and
-were not rerun with range x, the trim and the supply coefficient. Then the
-model's largest residual over +-75% FS was 0.153% of FS (ss_cold) and 0.94% at
-+-110% FS. The DC reading's white floor was 34.0 nV/rtHz at the input at tt in
-the transient, against 36.0 nV/rtHz from the parts and 14.6 nV/rtHz for the
+The committed records were made by `make records` and `make records-spectrum`
+on commit 168f1bc, whose uncommitted changes were documents only, with the cards
+of `make model-params` on the same commit. The model's largest residual over
++-75% FS is 0.151% of FS (ss_cold, every range alike) and 0.93% at +-110% FS,
+and its secant gains agree with the model bench's within 0.05% in every range.
+The DC reading's white floor is 34.1 nV/rtHz at the input at tt in the
+transient, against 36.1 nV/rtHz from the parts and 14.6 nV/rtHz for the
 specification's 50 kHz estimate. The difference is the front end's noise folding
 in from both sidebands of the carrier and the filter's own noise, whose flicker
-part sets most of the 0.15 uV rms over 0.1 to 10 Hz. The ripple at 100 kHz was
-0.5% to 1.5% of the DC reading.
+part sets most of the 0.15 uV rms over 0.1 to 10 Hz. The ripple at 100 kHz is
+0.5% to 1.5% of the DC reading. The noise transient took 2608 s of CPU.
 
 ## Open items
 
 Everything not met or not built yet is listed in `signoff/pending`, which CI
-prints: the noise transient at the corners other than tt, the records and the
-crossings not yet rerun with range x, the servo and the trim, the flicker noise
+prints: the noise transient at the corners other than tt, the trim's span at
+four crossings, the flicker noise
 of the DC reading that no row bounds, the X-to-Y gap's reliance on a follower
 overdrive, the probes by device name in the start-up and model benches, the
 review's findings on the core's layout (E5 to E8), two findings on the kit's own
