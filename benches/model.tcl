@@ -89,7 +89,12 @@ set names {mean_1 mean_2 mean_3 mean_4 mean_5 mean_6 mean_7 vgcm quad_low quad_h
 prepare benches/model/core.sp core [list ".param vxcm=$vocm"]
 set core [simulate core $names]
 set multiplier [kdfit::multiplier $amplitudes [lmap index {1 2 3 4 5 6 7} {dict get $core mean_$index}] $carrier]
+# A supply end that is the corner's own supply is the run just made.
 foreach supply $supplies {
+    if {$supply == $vdd} {
+        set km_at($supply) [dict get $multiplier km]
+        continue
+    }
     prepare benches/model/core.sp core_$supply [list ".param vxcm=[expr {$vocm * $supply / $vdd}]"] {} \
         [header_at $supply]
     set values [simulate core_$supply $names]
@@ -188,10 +193,13 @@ foreach range $ranges {
 }
 puts [format "gain_err_pct = %.4f" [kdfit::largest $errors]]
 
-# range hi at both ends of the supply range, at the corner's process and temperature
+# range hi at both ends of the supply range, at the corner's process and
+# temperature; at the corner's own supply, the range-hi runs above
 set errors {}
 foreach supply $supplies {
-    foreach kind {transistors model} {
+    set gains(transistors) $in_phase(hi)
+    set gains(model) $in_phase_model(hi)
+    foreach kind [expr {$supply == $vdd ? {} : {transistors model}}] {
         set gains($kind) [expr {[swing ${kind}_hi_$supply "[dict get $settings hi] code=0 quad=0" $kind \
             [header_at $supply]] / (1.5 * 0.005)}]
     }

@@ -1,9 +1,18 @@
-# offset post: balanced reading in % of each range's FS reading
+# offset post: balanced reading in % of each range's FS reading, for the ranges
+# named on the command line (hi reads offset.dat, x reads offset_x.dat)
 lappend auto_path [file join [pwd] lib]
 package require kdmeas
 
+set files {hi {offset.dat ""} x {offset_x.dat _x}}
+if {![llength $argv]} {
+    error "offset: name the ranges to read (hi, x)"
+}
 set period 20e-6
-foreach range {hi x} file {offset.dat offset_x.dat} suffix {"" _x} {
+foreach range $argv {
+    if {![dict exists $files $range]} {
+        error "offset: no range '$range' (hi, x)"
+    }
+    lassign [dict get $files $range] file suffix
     set table [kdmeas::read_table [file join $env(SIGNOFF_DIR) $file]]
     set times [kdmeas::column $table time]
     set values [kdmeas::column $table reading]

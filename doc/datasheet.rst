@@ -154,10 +154,8 @@ Electrical characteristics
 
 The worst column is the worst figure over the locked corners (tt 3.3 V 27 C,
 ss_cold 3.0 V -40 C, ss_hot 3.0 V 125 C, ff_hot 3.6 V 125 C) from the sign-off
-run of ``make signoff`` on commit 90d7929, and the typical column is its tt
-figure. The one exception is the range-x ratio under mismatch, read at the
-filter's input by ``signoff sim signoff/kindemod.toml ratiox --corner ss_cold
---samples 20`` on commit 5ad8c41. "Extracted core" means the channel with the
+run of ``make signoff`` within ``.ci/run`` on a fresh clone of commit d10a181,
+and the typical column is its tt figure. "Extracted core" means the channel with the
 core as extracted from its layout and the other blocks from their schematics
 with estimated wire loads.
 

@@ -27,9 +27,9 @@ proc staircase {t lead hold targets tau} {
 }
 
 # run a post script on a run folder: exit code and "name = value" figures
-proc run_post {script dir} {
+proc run_post {script dir args} {
     set status [catch {
-        exec env SIGNOFF_DIR=$dir tclsh [file join $::root benches $script] 2>@1
+        exec env SIGNOFF_DIR=$dir tclsh [file join $::root benches $script] {*}$args 2>@1
     } output]
     set figures [dict create]
     foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
@@ -165,29 +165,41 @@ foreach sign {1 -1} {
     offset_reading [file join $dir offset.dat] [expr {$sign * 0.0365}] 0.73
     offset_reading [file join $dir offset_x.dat] [expr {-$sign * 0.0216}] 0.72
     test offset-$sign "offset of sign $sign" -body {
-        lassign [run_post offset.tcl $dir] status figures
+        lassign [run_post offset.tcl $dir hi x] status figures
         list $status [near [dict get $figures offset_pct] [expr {$sign * 5.0}] 0.01] \
             [near [dict get $figures offset_x_pct] [expr {-$sign * 3.0}] 0.01]
     } -result {0 1 1}
 }
 
+test offset-6 {range hi alone reads offset.dat alone} -body {
+    set dir [makeDirectory offset_hi]
+    offset_reading [file join $dir offset.dat] -0.0365 0.73
+    lassign [run_post offset.tcl $dir hi] status figures
+    list $status [near [dict get $figures offset_pct] -5.0 0.01] [dict exists $figures offset_x_pct]
+} -result {0 1 0}
+
+test offset-7 {no range named, or an unknown one, fails} -body {
+    list [lindex [run_post offset.tcl [file join [temporaryDirectory] offset_run1]] 0] \
+        [lindex [run_post offset.tcl [file join [temporaryDirectory] offset_run1] hi lo] 0]
+} -result {1 1}
+
 test offset-3 {a step that lowers the reading fails} -body {
     set dir [makeDirectory offset_down]
     write_reading [file join $dir offset.dat] 3.2e-3 {expr {$t < 1e-3 ? 0.0 : -0.5}}
     offset_reading [file join $dir offset_x.dat] 0.0 0.72
-    lindex [run_post offset.tcl $dir] 0
+    lindex [run_post offset.tcl $dir hi x] 0
 } -result 1
 
 test offset-5 {a missing range x fails} -body {
     set dir [makeDirectory offset_half]
     offset_reading [file join $dir offset.dat] 0.0 0.73
-    lindex [run_post offset.tcl $dir] 0
+    lindex [run_post offset.tcl $dir hi x] 0
 } -result 1
 
 test offset-4 {garbled table fails} -body {
     set dir [makeDirectory offset_garbled]
     file copy -force [file join $root tests cases table_garbled.dat] [file join $dir offset.dat]
-    lindex [run_post offset.tcl $dir] 0
+    lindex [run_post offset.tcl $dir hi] 0
 } -result 1
 
 # a table of named columns, one row per sample time

@@ -46,14 +46,16 @@ by RANGE, untrimmed.
 
 The table gives the worst figure over the locked corners (tt 3.3 V 27 C, ss_cold
 3.0 V -40 C, ss_hot 3.0 V 125 C, ff_hot 3.6 V 125 C), as printed by `make signoff`
-(`signoff run` on `signoff/kindemod.toml` and `signoff/core.toml`) on commit
-90d7929 (2026-12-25). Both configurations ended SIGNOFF PASS: 51 of 51 channel
-rows and its 3 faults, the core's row, DRC, LVS and its fault. The run took
-32 minutes on 8 cores. After it, the range-x mismatch ratio moved to the
-filter's input and the model bench stops after the amplifier's fit on an
-unstable amplifier, to save CPU. The ratio_x_mismatch figure below comes from
-`signoff sim signoff/kindemod.toml ratiox --corner ss_cold --samples 20` on
-commit 5ad8c41.
+(`signoff run` on `signoff/kindemod.toml` and `signoff/core.toml`) within
+`.ci/run` on a fresh clone of commit d10a181 (2026-12-25). Both configurations
+ended SIGNOFF PASS: 51 of 51 channel rows and its 3 faults, the core's row, DRC,
+LVS and its fault. That `.ci/run` took 32.3 minutes on 8 cores, over the 30
+minutes it is held to. After it, the offset_corners row reads range hi alone
+from a bench of its own (`offsethi`), where the offset bench had also simulated
+range x at the three corners that no range-x row reads, and the model bench
+takes its range-hi runs at the corner's own supply for that end of the supply
+range rather than running them again. Both change what is simulated, not what
+is judged.
 
 In the channel every bench simulates the core as extracted from its layout
 (Magic's capacitance extraction, parallel fingers merged), and the other blocks
@@ -329,7 +331,7 @@ calls it.
 | folder | contents |
 |---|---|
 | `netlist/` | one hand-written SPICE subcircuit a block: bias, fdamp, pganet, servo, pga, phtrim, atten, lshift, gilbert, core, lpfamp, lpfnet, lpf, kindemod |
-| `benches/` | ngspice testbenches and their Tcl post scripts; `fixture.spice` is the bench bridge, the carrier feed and the code pins; `model/` and `trim/` hold the command benches' decks |
+| `benches/` | ngspice testbenches and their Tcl post scripts; `fixture.spice` is the bench bridge, the carrier feed and the code pins; `model/` and `trim/` hold the command benches' decks, and `offset/` the channel that the two offset benches share |
 | `layout/` | the core's Magic script and the finger merge of its extraction |
 | `rules/` | own measurement of LU.b and the wide-metal spacing rules |
 | `lib/kdmeas/` | the measurement package: cycle averages, least-squares fit and its largest residual, settling as the last exit from a band, phase margin, noise parts, quadrature angle and rejection, nearest trim code |
