@@ -18,11 +18,27 @@ test: unit rules signoff pending
 unit:
 	tclsh tests/all.tcl
 
+# The configurations run side by side, each into its own log, because the core's
+# run uses four of the cores for three minutes; their logs are printed in turn,
+# and a run that left no exit status fails.
 signoff: layout extracted model
+	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		rm -f build/logs/signoff-$$name.log build/logs/signoff-$$name.rc; \
+		( signoff run $$config > build/logs/signoff-$$name.log 2>&1; \
+			echo $$? > build/logs/signoff-$$name.rc ) & \
+	done; \
+	wait; \
+	failed=0; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		cat build/logs/signoff-$$name.log; \
+		status=$$(cat build/logs/signoff-$$name.rc 2>/dev/null); \
+		[ "$$status" = 0 ] || { echo "signoff run $$config: exit status '$$status'"; failed=1; }; \
+	done; \
+	exit $$failed
 
 pending:
 	@echo "== signoff/pending"
