@@ -50,12 +50,15 @@ The table gives the worst figure over the locked corners (tt 3.3 V 27 C, ss_cold
 `.ci/run` on a fresh clone of commit d10a181 (2026-12-25). Both configurations
 ended SIGNOFF PASS: 51 of 51 channel rows and its 3 faults, the core's row, DRC,
 LVS and its fault. That `.ci/run` took 32.3 minutes on 8 cores, over the 30
-minutes it is held to. After it, the offset_corners row reads range hi alone
-from a bench of its own (`offsethi`), where the offset bench had also simulated
-range x at the three corners that no range-x row reads, and the model bench
-takes its range-hi runs at the corner's own supply for that end of the supply
-range rather than running them again. Both change what is simulated, not what
-is judged.
+minutes it is held to. Three changes followed, to what is simulated and when,
+not to what is judged. The offset_corners row reads range hi alone from a bench
+of its own (`offsethi`), where the offset bench had also simulated range x at
+three corners where no range-x row reads it. The model bench takes its range-hi
+runs at the corner's own supply for that end of the supply range rather than
+running them again. `make signoff` runs the core's and the channel's
+configurations side by side. `.ci/run` on a fresh clone of commit 793bcbe then
+printed the same figure for every row of both configurations and took 28.7
+minutes on 8 cores.
 
 In the channel every bench simulates the core as extracted from its layout
 (Magic's capacitance extraction, parallel fingers merged), and the other blocks
