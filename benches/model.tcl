@@ -197,11 +197,14 @@ puts [format "gain_err_pct = %.4f" [kdfit::largest $errors]]
 # temperature; at the corner's own supply, the range-hi runs above
 set errors {}
 foreach supply $supplies {
-    set gains(transistors) $in_phase(hi)
-    set gains(model) $in_phase_model(hi)
-    foreach kind [expr {$supply == $vdd ? {} : {transistors model}}] {
-        set gains($kind) [expr {[swing ${kind}_hi_$supply "[dict get $settings hi] code=0 quad=0" $kind \
-            [header_at $supply]] / (1.5 * 0.005)}]
+    if {$supply == $vdd} {
+        set gains(transistors) $in_phase(hi)
+        set gains(model) $in_phase_model(hi)
+    } else {
+        foreach kind {transistors model} {
+            set gains($kind) [expr {[swing ${kind}_hi_$supply "[dict get $settings hi] code=0 quad=0" $kind \
+                [header_at $supply]] / (1.5 * 0.005)}]
+        }
     }
     set error [kdfit::gain_error_pct $gains(model) $gains(transistors)]
     lappend errors $error
