@@ -58,7 +58,11 @@ runs at the corner's own supply for that end of the supply range rather than
 running them again. `make signoff` runs the core's and the channel's
 configurations side by side. `.ci/run` on a fresh clone of commit 793bcbe then
 printed the same figure for every row of both configurations and took 28.7
-minutes on 8 cores.
+minutes on 8 cores. `.ci/run` on a fresh clone of commit 87052a0, with the same
+simulations, ended SIGNOFF PASS in both configurations with the same worst figure
+for every row of the table below that the channel's run prints, but took 62.9
+minutes on another machine of 8 cores, where the channel's benches alone took
+3571 s; the row `ci_time` of `signoff/pending` keeps that open.
 
 In the channel every bench simulates the core as extracted from its layout
 (Magic's capacitance extraction, parallel fingers merged), and the other blocks
