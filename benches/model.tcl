@@ -203,7 +203,7 @@ foreach supply $supplies {
     } else {
         foreach kind {transistors model} {
             set gains($kind) [expr {[swing ${kind}_hi_$supply "[dict get $settings hi] code=0 quad=0" $kind \
-                [header_at $supply]] / (1.5 * 0.005)}]
+                [header_at $supply]] / (1.5 * [dict get $full_scale hi])}]
         }
     }
     set error [kdfit::gain_error_pct $gains(model) $gains(transistors)]
@@ -216,7 +216,7 @@ puts [format "gain_err_vdd_pct = %.4f" [kdfit::largest $errors]]
 
 # range hi in quadrature, untrimmed: the channel's own phase
 foreach kind {transistors model} reference [list $in_phase(hi) $in_phase_model(hi)] {
-    set quadrature [expr {[swing ${kind}_quad "[dict get $settings hi] code=0 quad=1" $kind] / (1.5 * 0.005)}]
+    set quadrature [expr {[swing ${kind}_quad "[dict get $settings hi] code=0 quad=1" $kind] / (1.5 * [dict get $full_scale hi])}]
     set phase($kind) [lindex [kdmeas::quadrature $reference $quadrature] 0]
 }
 puts [format "phase_hi_deg = %.3f" $phase(transistors)]
