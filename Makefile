@@ -158,17 +158,22 @@ records-spectrum: tools-plot model
 rules: build/core/core.gds
 	tclsh rules/check.tcl build/core/core.gds core
 
-# core layout from its Magic script; a failed run leaves no GDS behind
+# block layouts from their Magic scripts; a failed run leaves no GDS behind
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := core
 
-layout: build/core/core.gds
+layout: $(foreach block,$(DRAWN),build/$(block)/$(block).gds)
 
-build/core/core.gds: layout/core.tcl
-	@mkdir -p build/core
-	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >build/core/magic.log 2>&1 \
-		|| { tail -20 build/core/magic.log; exit 1; }
-	@test -s $@
+define magic_layout
+@mkdir -p $(dir $@)
+@rm -f $@
+magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(dir $@)magic.log 2>&1 \
+	|| { tail -20 $(dir $@)magic.log; exit 1; }
+@test -s $@
+endef
+
+build/core/core.gds: layout/core.tcl layout/draw.tcl
+	$(magic_layout)
 
 # the core's extraction with its parallel fingers merged, which the channel simulates
 extracted: build/extracted/core_merged.spice
