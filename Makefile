@@ -175,13 +175,20 @@ endef
 build/core/core.gds: layout/core.tcl layout/draw.tcl
 	$(magic_layout)
 
-# the core's extraction with its parallel fingers merged, which the channel simulates
-extracted: build/extracted/core_merged.spice
+# The core's two extractions, each with the quad wells' capacitance to the substrate
+# added: with wire resistance for the core's own configuration, and capacitance only
+# with the parallel fingers merged for the channel. signoff writes both to
+# build/extracted/core.spice, so they run in turn.
+extracted: build/extracted/core_rc.spice build/extracted/core_merged.spice
 
-build/extracted/core_merged.spice: build/core/core.gds layout/merge_fingers.tcl signoff/core.toml \
+build/extracted/core_rc.spice build/extracted/core_merged.spice &: build/core/core.gds \
+		layout/merge_fingers.tcl layout/well_caps.tcl signoff/core.toml signoff/kindemod.toml \
 		netlist/core.spice netlist/atten.spice netlist/lshift.spice netlist/gilbert.spice
-	signoff extract signoff/core.toml core
-	tclsh layout/merge_fingers.tcl build/extracted/core.spice $@
+	signoff extract -D netlist= signoff/core.toml core
+	tclsh layout/well_caps.tcl build/extracted/core.spice build/core/core_wells.txt build/extracted/core_rc.spice
+	signoff extract -D netlist= signoff/kindemod.toml core
+	tclsh layout/merge_fingers.tcl build/extracted/core.spice build/extracted/core_fingers.spice
+	tclsh layout/well_caps.tcl build/extracted/core_fingers.spice build/core/core_wells.txt build/extracted/core_merged.spice
 
 # Magic plots in colour only with a display, so it runs under a virtual X server here
 layout-plot: build/core/core.gds

@@ -225,24 +225,45 @@ configuration of the channel, judged at tt, ss_cold, ss_hot and ff_hot.
      - The GN load is wired through about 3 ohm more metal than GP, about
        -0.3% of FS of offset that a capacitance-only extraction cannot show.
      - medium
-     - Open. Layout work on the core.
-     - listed in ``signoff/pending`` (core_layout_review)
+     - Fixed. GN's string is GP's turned half round about the load array's
+       centre, both return to VSS at one star in its middle, and GP and GN are
+       labelled at the strings' terminals. The core's configuration extracts
+       wire resistance and simulates that netlist. At tt the core alone at
+       balance went from -115 uV to +0.9 uV (see the failure notes). The
+       channel's range-hi offset at tt without mismatch is -0.354% of FS with
+       the resistance extraction of the core and -0.357% with the
+       capacitance-only one (``signoff sim signoff/kindemod.toml offsethi
+       --corner tt --samples 0``, the first with ``-D
+       netlist=build/extracted/core_rc.spice``).
+     - core_balance row (GP - GN at balance on the rc extraction, within
+       23 uV at every corner); core_nl row on the same netlist
    * - E6
      - The loads are interdigitated ABAB, not common centroid.
      - low
-     - Open. Layout work on the core.
-     - listed in ``signoff/pending`` (core_layout_review)
+     - Fixed. Eight segments a side in the order ABBA ABBA BAAB BAAB, whose
+       centroids coincide, with a shorted dummy at each end.
+     - ``load_order`` and ``load_path_a`` in ``layout/core.tcl``; the script
+       stops if the path leaves string A
    * - E7
      - No substrate tie ring around the quad wells, and no well capacitance in
        the simulated netlist.
      - medium
-     - Open. Layout work on the core.
-     - listed in ``signoff/pending`` (core_layout_review)
+     - Fixed, with the capacitance estimated. A substrate ring on VSS runs
+       around both quad wells and across the gap between them. Magic's
+       extraction gives no well-to-substrate capacitance, so
+       ``layout/well_caps.tcl`` adds 1.60 pF to SA and to SB (18,648 um2 and
+       624 um of well each, at the kit's zero-bias NWell junction
+       coefficients) to the netlists that the core's and the channel's
+       benches simulate.
+     - core rows and every channel row, on netlists with the well
+       capacitance; listed in ``signoff/pending`` (kit_well_cap)
    * - E8
      - Devices fill 37% of the 99,765 um2 core.
      - low
-     - Open. Layout work on the core.
-     - listed in ``signoff/pending`` (core_layout_review)
+     - Fixed. The channel's tracks run over the small blocks and the top of
+       the quad, GP and GN need no track, and the well gap holds the ring's
+       middle strip: 260 um by 268 um, 69,614 um2, with devices on about 53%.
+     - core.area_um2, printed by the core's sign-off run
    * - E9
      - The model stalls with the bridge exactly balanced from t = 0.
      - low

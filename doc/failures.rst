@@ -160,6 +160,20 @@ Level-shifter gain of 0.81 to 0.84
    Body effect of the NMOS followers, whose bodies sit on VSS, lowers the gain
    from the planned 0.87. It is left as it is, and the quad size absorbs it.
 
+GN load behind more metal than GP
+   The first drawing joined the load segments ABAB on two Metal3 tracks, with
+   GN's links on the outer track, its terminal track 13 um longer and its string
+   returning to the thin substrate ring 10.5 um further on. With wire
+   resistance extracted, the core alone at balance (its bench fixture held at
+   the DC levels, tt) gave -115 uV from GP to GN, about -0.25% of FS, which the
+   capacitance-only extraction could not show. The loads are now ABBA ABBA BAAB
+   BAAB, and GN's string is GP's turned half round about the array's centre,
+   with its links, tracks and ends, so both strings see the same metal. Both
+   return to VSS at one star in the middle of the array, and GP and GN are
+   labelled at the strings' terminals, where the filter senses them. The same
+   operating point now gives +0.9 uV, and the core_balance row holds it within
+   23 uV at every corner.
+
 Channel
 -------
 

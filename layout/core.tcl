@@ -114,10 +114,13 @@ proc row {type w l x0 y0 columns gates bands top bottom tapkind tapnet sides} {
     set strip [expr {$w / 2.0 + 1.5}]
     foreach y [list [expr {$y0 + $strip}] [expr {$y0 - $strip}]] {
         tie $tapkind $x0 [expr {$y - 0.3}] $x1 [expr {$y + 0.3}]
+        # out to the spine on Metal2, over any guard ring between
         if {[dict exists $sides $tapnet]} {
             set spine [dict get $sides $tapnet]
-            rect m1 [expr {min($x0, $spine - 0.5)}] [expr {$y - 0.2}] [expr {max($x1, $spine + 0.5)}] [expr {$y + 0.2}]
-            to_spine $tapnet $spine [expr {$y - 0.1}] [expr {$y + 0.1}] 1
+            set end [expr {$spine < $x0 ? $x0 + 0.4 : $x1 - 0.4}]
+            rect via1 [expr {$end - 0.1}] [expr {$y - 0.1}] [expr {$end + 0.1}] [expr {$y + 0.1}]
+            rect m2 [expr {min($end, $spine) - 0.5}] [expr {$y - 0.25}] [expr {max($end, $spine) + 0.5}] [expr {$y + 0.25}]
+            to_spine $tapnet $spine [expr {$y - 0.1}] [expr {$y + 0.1}] 2
         }
     }
 
@@ -159,26 +162,46 @@ proc pair_row {source letters drain_a gate_a drain_b gate_b} {
     return [list $columns $gates]
 }
 
+# substrate guard ring on VSS with its centre lines on the box; the side contacts stop
+# short of the corners to keep their spacing to the top and bottom rows
+proc guard {x1 y1 x2 y2} {
+    foreach y [list $y1 $y2] {
+        tie p [expr {$x1 - 0.3}] [expr {$y - 0.3}] [expr {$x2 + 0.3}] [expr {$y + 0.3}]
+    }
+    foreach x [list $x1 $x2] {
+        tie p [expr {$x - 0.3}] [expr {$y1 + 0.3}] [expr {$x + 0.3}] [expr {$y2 - 0.3}]
+        rect m1 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+    }
+}
+
 # Metal2 stub from a load segment's end contact out to level, where it drops a via2
 # onto a Metal3 track, or a via1 onto the substrate ring
 proc stub {x centre pad side level onto} {
     set from [expr {$centre + $side * $pad}]
     set to [expr {$centre + $side * $level}]
-    rect m2 [expr {$x - 0.5}] [expr {min($from, $to) - 0.4}] [expr {$x + 0.5}] [expr {max($from, $to) + 0.4}]
+    rect m2 [expr {$x - 1.0}] [expr {min($from, $to) - 0.4}] [expr {$x + 1.0}] [expr {max($from, $to) + 0.4}]
     if {$onto eq "ring"} {
-        rect via1 [expr {$x - 0.3}] [expr {$to - 0.1}] [expr {$x + 0.3}] [expr {$to + 0.1}]
+        rect via1 [expr {$x - 0.8}] [expr {$to - 0.1}] [expr {$x + 0.8}] [expr {$to + 0.1}]
     } else {
-        rect via2 [expr {$x - 0.3}] [expr {$to - 0.3}] [expr {$x + 0.3}] [expr {$to + 0.3}]
+        rect via2 [expr {$x - 0.8}] [expr {$to - 0.3}] [expr {$x + 0.8}] [expr {$to + 0.3}]
     }
 }
 
-# Loads: both rppd strings in equal segments, interdigitated ABAB with a shorted dummy
-# at each end, in a substrate ring on VSS. The array is centred under x = centre, kept
-# right of the spines at x < 0, with its top tracks just below y = top. Segments of a
-# string are joined alternately at the bottom and the top, string A on the inner Metal3
-# track and string B on the outer one.
-proc loads {centre top gp_spine gn_spine vss_spine} {
-    global load_w load_l load_segments
+# Loads: both rppd strings in equal segments, in the order of load_order with a shorted
+# dummy at each end, centred on (cx, cy) in a substrate ring on VSS. String B is string
+# A turned half round about the centre, links, tracks and ends included, so both strings
+# see the same metal. Each returns to VSS at a star in the middle of the array, and GP
+# and GN are labelled at the strings' terminals, where the filter senses them.
+set load_order ABBAABBABAABBAAB
+set load_path_a {0 3 4 7 9 10 13 14}
+
+# x of a load segment by its position in the order, the dummies at -1 and past the end
+proc segment_x {cx pitch count position} {
+    return [expr {$cx + ($position + 1 - ($count - 1) / 2.0) * $pitch}]
+}
+
+proc loads {cx cy gp_spine gn_spine vss_spine} {
+    global load_w load_l load_segments load_order load_path_a
     set length [snap [expr {double($load_l) / $load_segments}]]
     set count [expr {2 * $load_segments + 2}]
     set pitch [expr {$load_w + 0.48}]
@@ -188,8 +211,9 @@ proc loads {centre top gp_spine gn_spine vss_spine} {
     set pad [expr {$length / 2.0 + 0.24}]
     set ring_x [expr {$half_width + 2.0}]
     set ring_y [expr {$poly_end + 2.0}]
-    set cx [expr {max($centre, $ring_x + 1.0)}]
-    set cy [expr {$top - $ring_y - 6.5}]
+    if {[string length $load_order] != 2 * $load_segments || [llength $load_path_a] != $load_segments} {
+        error "load order and path do not fit $load_segments segments a side"
+    }
 
     set name [string map {. p} "core_rppd_w${load_w}_l${length}_nx${count}"]
     cellname create $name
@@ -205,56 +229,72 @@ proc loads {centre top gp_spine gn_spine vss_spine} {
     place $name $cx $cy
 
     # substrate ring, out to the VSS spine
-    foreach sign {1 -1} {
-        set y [expr {$cy + $sign * $ring_y}]
-        set edge [expr {$cx + $sign * $ring_x}]
-        tie p [expr {$cx - $ring_x - 0.3}] [expr {$y - 0.3}] [expr {$cx + $ring_x + 0.3}] [expr {$y + 0.3}]
-        # side contacts stop short of the corners to keep their spacing to the top and bottom rows
-        tie p [expr {$edge - 0.3}] [expr {$cy - $ring_y + 0.3}] [expr {$edge + 0.3}] [expr {$cy + $ring_y - 0.3}]
-        rect m1 [expr {$edge - 0.2}] [expr {$cy - $ring_y}] [expr {$edge + 0.2}] [expr {$cy + $ring_y}]
-    }
+    guard [expr {$cx - $ring_x}] [expr {$cy - $ring_y}] [expr {$cx + $ring_x}] [expr {$cy + $ring_y}]
     rect m1 [expr {$vss_spine - 0.5}] [expr {$cy - 0.2}] [expr {$cx - $ring_x}] [expr {$cy + 0.2}]
+
+    # tracks beyond each end: two for links, one to the star, one to the terminal
+    for {set level 0} {$level < 4} {incr level} {
+        set track($level) [expr {$pad + 1.0 + 1.5 * $level}]
+    }
+    # dummies, both ends on VSS
+    foreach position [list -1 [expr {2 * $load_segments}]] {
+        set x [segment_x $cx $pitch $count $position]
+        stub $x $cy $pad 1 $ring_y ring
+        stub $x $cy $pad -1 $ring_y ring
+    }
+
+    # String A takes the path; B takes every position and end turned half round.
+    # A's links use the inner track at the top and the outer one at the bottom.
+    set last [expr {2 * $load_segments - 1}]
+    foreach letter {A B} turn {1 -1} terminal {GP GN} spine [list $gp_spine $gn_spine] {
+        set positions {}
+        foreach position $load_path_a {
+            if {[string index $load_order $position] ne "A"} {error "load path leaves string A at $position"}
+            lappend positions [expr {$turn > 0 ? $position : $last - $position}]
+        }
+        for {set index 0} {$index < $load_segments - 1} {incr index} {
+            set side [expr {$index % 2 ? 1 : -1}]
+            set level [expr {$side > 0 ? 0 : 1}]
+            set side [expr {$side * $turn}]
+            set left [segment_x $cx $pitch $count [lindex $positions $index]]
+            set right [segment_x $cx $pitch $count [lindex $positions [expr {$index + 1}]]]
+            stub $left $cy $pad $side $track($level) track
+            stub $right $cy $pad $side $track($level) track
+            set y [expr {$cy + $side * $track($level)}]
+            rect m3 [expr {min($left, $right) - 1.0}] [expr {$y - 0.5}] [expr {max($left, $right) + 1.0}] [expr {$y + 0.5}]
+        }
+
+        # the free ends face the top for A: the first is the terminal, the last the star's
+        set side $turn
+        set x [segment_x $cx $pitch $count [lindex $positions end]]
+        set y [expr {$cy + $side * $track(2)}]
+        stub $x $cy $pad $side $track(2) track
+        rect m3 [expr {min($x, $cx) - 1.0}] [expr {$y - 0.5}] [expr {max($x, $cx) + 1.0}] [expr {$y + 0.5}]
+        stack 3 4 [expr {$cx - 0.8}] [expr {$y - 0.3}] [expr {$cx + 0.8}] [expr {$y + 0.3}]
+
+        set x [segment_x $cx $pitch $count [lindex $positions 0]]
+        set y [expr {$cy + $side * $track(3)}]
+        stub $x $cy $pad $side $track(3) track
+        rect m3 [expr {min($spine, $x) - 1.0}] [expr {$y - 0.5}] [expr {max($spine, $x) + 1.0}] [expr {$y + 0.5}]
+        to_spine $terminal $spine [expr {$y - 0.3}] [expr {$y + 0.3}] 3
+        box [snap [expr {$x - 0.5}]]um [snap [expr {$y - 0.3}]]um [snap [expr {$x + 0.5}]]um [snap [expr {$y + 0.3}]]um
+        label $terminal c m3
+        select area label
+        port make
+        select clear
+    }
+
+    # star: a Metal4 strap between the two star tracks, out on Metal5 to the VSS spine
+    set top [expr {$cy + $track(2) + 0.4}]
+    set bottom [expr {$cy - $track(2) - 0.4}]
+    rect m4 [expr {$cx - 1.0}] $bottom [expr {$cx + 1.0}] $top
+    stack 4 5 [expr {$cx - 0.8}] [expr {$cy - 0.8}] [expr {$cx + 0.8}] [expr {$cy + 0.8}]
+    rect m5 [expr {$vss_spine - 1.0}] [expr {$cy - 1.0}] [expr {$cx + 1.0}] [expr {$cy + 1.0}]
+    stack 4 5 [expr {$vss_spine - 0.3}] [expr {$cy - 0.3}] [expr {$vss_spine + 0.3}] [expr {$cy + 0.3}]
     to_spine VSS $vss_spine [expr {$cy - 0.1}] [expr {$cy + 0.1}] 1
 
-    set track(A) [expr {$ring_y + 1.5}]
-    set track(B) [expr {$ring_y + 3.0}]
-    set track(GP) [expr {$ring_y + 4.5}]
-    set track(GN) [expr {$ring_y + 6.0}]
-    for {set index 0} {$index < $count} {incr index} {
-        set segment_x($index) [expr {$cx + ($index - ($count - 1) / 2.0) * $pitch}]
-    }
-
-    # dummies, both ends on VSS
-    foreach index [list 0 [expr {$count - 1}]] {
-        stub $segment_x($index) $cy $pad 1 $ring_y ring
-        stub $segment_x($index) $cy $pad -1 $ring_y ring
-    }
-
-    foreach string {A B} first {1 2} terminal {GP GN} spine [list $gp_spine $gn_spine] {
-        set positions {}
-        for {set segment 0} {$segment < $load_segments} {incr segment} {
-            lappend positions [expr {$first + 2 * $segment}]
-        }
-
-        # terminal on the first segment's top, the last segment's free end on VSS
-        set here $segment_x([lindex $positions 0])
-        set y [expr {$cy + $track($terminal)}]
-        stub $here $cy $pad 1 $track($terminal) track
-        rect m3 [expr {min($spine, $here) - 0.5}] [expr {$y - 0.5}] [expr {max($spine, $here) + 0.5}] [expr {$y + 0.5}]
-        to_spine $terminal $spine [expr {$y - 0.3}] [expr {$y + 0.3}] 3
-        stub $segment_x([lindex $positions end]) $cy $pad [expr {$load_segments % 2 ? -1 : 1}] $ring_y ring
-
-        # links, the first at the bottom
-        for {set segment 0} {$segment < $load_segments - 1} {incr segment} {
-            set side [expr {$segment % 2 ? 1 : -1}]
-            set left $segment_x([lindex $positions $segment])
-            set right $segment_x([lindex $positions [expr {$segment + 1}]])
-            stub $left $cy $pad $side $track($string) track
-            stub $right $cy $pad $side $track($string) track
-            set y [expr {$cy + $side * $track($string)}]
-            rect m3 [expr {$left - 0.5}] [expr {$y - 0.5}] [expr {$right + 0.5}] [expr {$y + 0.5}]
-        }
-    }
+    return [list [expr {$cx - $ring_x - 0.3}] [expr {$cy - $track(3) - 0.5}] \
+        [expr {$cx + $ring_x + 0.3}] [expr {$cy + $track(3) + 0.5}]]
 }
 
 # Metal5 tracks of the channel, bottom up; returns them and the channel's top
@@ -264,20 +304,24 @@ proc channel {bottom nets} {
     foreach net $nets {
         set width [expr {$net in {VDD VSS} ? 2.0 : 1.0}]
         dict set tracks $net [list [expr {$y + $width / 2.0}] $width]
-        set y [expr {$y + $width + 1.5}]
+        set y [expr {$y + $width + 1.0}]
     }
     return [list $tracks $y]
 }
 
 # spines with a via4 onto their track, tracks from their first to their last spine,
-# port labels on the tracks
+# port labels on the tracks; a net with no track joins its spots on its spine alone
 proc finish {tracks ports} {
     global spines
     set drawn {}
+    set ends [dict create]
     dict for {key ys} $spines {
         lassign $key net x
-        lassign [dict get $tracks $net] track width
-        lappend ys $track
+        set routed [dict exists $tracks $net]
+        if {$routed} {
+            lassign [dict get $tracks $net] track width
+            lappend ys $track
+        }
         set low [expr {[tcl::mathfunc::min {*}$ys] - 0.4}]
         set high [expr {[tcl::mathfunc::max {*}$ys] + 0.4}]
         foreach other $drawn {
@@ -289,8 +333,10 @@ proc finish {tracks ports} {
         }
         lappend drawn [list $net $x $low $high]
         rect m4 [expr {$x - 0.6}] $low [expr {$x + 0.6}] $high
-        stack 4 5 [expr {$x - 0.3}] [expr {$track - 0.3}] [expr {$x + 0.3}] [expr {$track + 0.3}]
-        dict lappend ends $net $x
+        if {$routed} {
+            stack 4 5 [expr {$x - 0.3}] [expr {$track - 0.3}] [expr {$x + 0.3}] [expr {$track + 0.3}]
+            dict lappend ends $net $x
+        }
     }
     dict for {net xs} $ends {
         lassign [dict get $tracks $net] track width
@@ -310,13 +356,22 @@ proc finish {tracks ports} {
     }
 }
 
+# spine step of the small blocks, and the x of their first row after count spines
+set spine_step 2.0
+
+proc rows_after {x count} {
+    global spine_step
+    return [expr {$x + 1.0 + ($count - 1) * $spine_step + 2.5}]
+}
+
 # Attenuator: the triode pair shares a well on VDD over the saturated devices, each in
 # its own well on its source; the two sides mirror each other about the middle.
 proc attenuator {x y triode_w saturated_w inp inn outp outn} {
-    set left [spines_at [expr {$x + 1.0}] 2.5 VSS $outp $inp VDD $outn $inn]
-    set rows [expr {$x + 16.0}]
+    global spine_step
+    set left [spines_at [expr {$x + 1.0}] $spine_step VSS $outp $inp VDD $outn $inn]
+    set rows [rows_after $x 6]
     set right_row [expr {$rows + [pitch 6] + 5.0}]
-    set right [spines_at [expr {$right_row + [pitch 6] + 3.0}] 2.5 $outn $inn VSS]
+    set right [spines_at [expr {$right_row + [pitch 6] + 2.5}] $spine_step $outn $inn VSS]
     set y0 [expr {$y + 1.0 + $saturated_w / 2.0 + 1.8}]
     set saturated_p [well [row sg13_hv_pmos $saturated_w 6 $rows $y0 [list VSS $outp] [list $inp] \
         [list $outp VSS] $inp "" n $outp $left]]
@@ -325,27 +380,29 @@ proc attenuator {x y triode_w saturated_w inp inn outp outn} {
     set cursor [expr {[lindex $saturated_p 3] + 3.0}]
     well [stacked cursor sg13_hv_pmos $triode_w 6 $rows [list $outp VDD $outn] [list $inp $inn] \
         [list $outp VDD $outn] $inp $inn n VDD $left]
-    return [expr {[dict get $right VSS] + 3.0}]
+    return [expr {[dict get $right VSS] + 2.5}]
 }
 
 # Level shifter: the sink pair (ABBA, dummies at the ends) under the follower pair,
 # both in the substrate between ties on VSS
 proc shifter {x y follower_w follower_columns follower_gates inp inn outp outn} {
-    set sides [spines_at [expr {$x + 1.0}] 2.5 VSS NB $outp $outn VDD $inp $inn]
-    set rows [expr {$x + 19.0}]
+    global spine_step
+    set sides [spines_at [expr {$x + 1.0}] $spine_step VSS NB $outp $outn VDD $inp $inn]
+    set rows [rows_after $x 7]
     set cursor $y
     stacked cursor sg13_hv_nmos 4 2 $rows [list VSS VSS $outp VSS $outn VSS $outn VSS $outp VSS VSS] \
         [list "" NB NB NB NB NB NB NB NB ""] [list $outp VSS $outn] NB "" p VSS $sides
     stacked cursor sg13_hv_nmos $follower_w 2 $rows $follower_columns $follower_gates \
         [list $outp VDD $outn] $inp $inn p VSS $sides
-    return [expr {$rows + 10 * [pitch 2] + 4.0}]
+    return [expr {$rows + 10 * [pitch 2] + 3.0}]
 }
 
 # Tail: the current source in a well on VDD under the carrier pair, common-centroid
 # with dummies in its own well on TAIL
 proc tail {x y} {
-    set sides [spines_at [expr {$x + 1.0}] 2.5 VDD PB TAIL SA SB YP YN]
-    set rows [expr {$x + 19.0}]
+    global spine_step
+    set sides [spines_at [expr {$x + 1.0}] $spine_step VDD PB TAIL SA SB YP YN]
+    set rows [rows_after $x 7]
     set cursor $y
     set columns [list VDD]
     set gates {}
@@ -356,7 +413,7 @@ proc tail {x y} {
     well [stacked cursor sg13_hv_pmos 8 2 $rows $columns $gates [list VDD TAIL] PB "" n VDD $sides]
     lassign [pair_row TAIL [centroid 12 0] SA YP SB YN] columns gates
     well [stacked cursor sg13_hv_pmos 10 2 $rows $columns $gates [list SA TAIL SB] YP YN n TAIL $sides]
-    return [expr {$rows + 26 * [pitch 2] + 4.0}]
+    return [expr {$rows + 26 * [pitch 2] + 3.0}]
 }
 
 proc draw {} {
@@ -369,10 +426,12 @@ proc draw {} {
         error "$quad_fingers fingers in $quad_rows rows give no common centroid"
     }
     set length [expr {(2 * $units + 2) * [pitch 10]}]
-    set left [spines_at -3.0 -2.5 SB SA GP GN VSS]
-    set right [spines_at [expr {$length + 3.0}] 2.5 XP XN]
+    set left [spines_at -6.0 -2.5 SB SA GP GN VSS]
+    set right [spines_at [expr {$length + 5.5}] 2.5 XP XN]
     # XMQ1 and XMQ2 on SA, then XMQ3 and XMQ4 on SB with their drains crossed
+    file mkdir [file dirname $output]
     set y 0.0
+    set wells {}
     foreach {source drain_a drain_b} {SA GP GN SB GN GP} {
         set boxes {}
         for {set index 0} {$index < $quad_rows} {incr index} {
@@ -382,28 +441,56 @@ proc draw {} {
             # rows of a well share their tie strips
             set y [expr {$y + 13.0}]
         }
-        set box [well {*}$boxes]
-        # 8 um more between the two wells, which are on different nets (NW.b1)
-        set y [expr {$y + 8.0}]
+        lappend wells [well {*}$boxes]
+        # a substrate tie between the two wells, which are on different nets
+        set y [expr {$y + 5.0}]
     }
-    set quad_top [lindex $box 3]
+    # the wells' sizes for their capacitance to the substrate, which the extraction lacks
+    set sizes [open [file rootname $output]_wells.txt w]
+    foreach box $wells net {xmul_sa xmul_sb} {
+        lassign $box well_x1 well_y1 well_x2 well_y2
+        set width [expr {$well_x2 - $well_x1}]
+        set height [expr {$well_y2 - $well_y1}]
+        puts $sizes [format "%s %.1f %.1f" $net [expr {$width * $height}] [expr {2 * ($width + $height)}]]
+    }
+    close $sizes
+
+    lassign [lindex $wells 0] x1 y1 - gap_low
+    lassign [lindex $wells 1] - gap_high x2 y2
+
+    # Guard ring around both wells and across the gap, 1 um clear of them, each well's
+    # capacitance to the substrate then returns on a short path to VSS.
+    set ring [list [expr {$x1 - 1.3}] [expr {$y1 - 1.3}] [expr {$x2 + 1.3}] [expr {$y2 + 1.3}]]
+    guard {*}$ring
+    set middle [expr {($gap_low + $gap_high) / 2.0}]
+    rect hvpsd [expr {$x1 - 1.6}] [expr {$middle - 0.3}] [expr {$x2 + 1.6}] [expr {$middle + 0.3}]
+    rect hvpsc [expr {$x1 - 0.7}] [expr {$middle - 0.08}] [expr {$x2 + 0.7}] [expr {$middle + 0.08}]
+    rect m1 [expr {$x1 - 1.5}] [expr {$middle - 0.2}] [expr {$x2 + 1.5}] [expr {$middle + 0.2}]
+    set vss [dict get $left VSS]
+    rect m1 [expr {$vss - 0.5}] [expr {$middle - 0.2}] [expr {$x1 - 1.3}] [expr {$middle + 0.2}]
+    to_spine VSS $vss [expr {$middle - 0.1}] [expr {$middle + 0.1}] 1
+    lassign $ring - ring_bottom - ring_top
 
     # loads under the quad, next to its drain spines
-    loads [expr {$length / 2.0}] -9.0 [dict get $left GP] [dict get $left GN] [dict get $left VSS]
+    global load_l load_segments
+    set half [expr {double($load_l) / $load_segments / 2.0 + 6.24}]
+    loads [expr {$length / 2.0}] [expr {$ring_bottom - 2.0 - $half}] [dict get $left GP] [dict get $left GN] $vss
 
-    # channel over the quad, then the small blocks from the left: Y path, tail, X path
-    set nets {GN GP SA SB XP XN VSS TAIL YP YN NB VDD PB XAP XAN YAP YAN AOP AON CARP CARN}
-    lassign [channel [expr {$quad_top + 3.0}] $nets] tracks top
-    set x -70.0
-    set y [expr {$top + 3.0}]
+    # Channel over the top of the quad and the small blocks, quiet nets lowest. GP and GN
+    # need no track: their spines join the quad's drains to the loads.
+    set nets {VSS VDD SA SB XP XN NB PB TAIL YP YN XAP XAN YAP YAN AOP AON CARP CARN}
+    set y [expr {$ring_top + 2.0}]
+    lassign [channel [expr {$y - 12.0}] $nets] tracks top
+    set x 0.0
     set x [attenuator $x $y 8.9 4 CARP CARN YAP YAN]
     # 22 um in three fingers of 7.33 um, on the 10 nm grid
     set x [shifter $x $y 7.33 {YP VDD YN VDD YP VDD YN} {YAP YAN YAN YAP YAP YAN} YAP YAN YP YN]
     set x [tail $x $y]
     set x [attenuator $x $y 3.9 8 AOP AON XAP XAN]
     set x [shifter $x $y 3 {XP VDD XN} {XAP XAN} XAP XAN XP XN]
+    puts "core: small blocks end at x = $x, channel top at y = $top"
 
-    finish $tracks {VDD VSS AOP AON CARP CARN GP GN NB PB}
+    finish $tracks {VDD VSS AOP AON CARP CARN NB PB}
 
     file mkdir [file dirname $output]
     gds write $output

@@ -54,4 +54,37 @@ test merge-5 {a file that is not one subcircuit fails} -body {
     lindex [merge $source] 0
 } -result 1
 
+# well_caps on a netlist and a wells file: exit status and the lines it adds
+proc wells {source sizes} {
+    set target [file join [temporaryDirectory] wells.spice]
+    file delete $target
+    set status [catch {exec tclsh [file join $::root layout well_caps.tcl] $source $sizes $target 2>@1} output]
+    set lines {}
+    if {[file exists $target]} {
+        set channel [open $target r]
+        set lines [lsearch -all -inline [split [read $channel] \n] Cwell_*]
+        close $channel
+    }
+    return [list $status $lines]
+}
+
+test wells-1 {area and perimeter each weigh in, for wells unequal both ways} -body {
+    wells [file join $cases extracted_fingers.spice] [file join $cases wells_good.txt]
+} -result {0 {{Cwell_D D VSS 1.644e-13} {Cwell_S S VSS 1.874e-13}}}
+
+test wells-2 {a garbled area fails} -body {
+    lindex [wells [file join $cases extracted_fingers.spice] [file join $cases wells_garbled.txt]] 0
+} -result 1
+
+test wells-3 {a net that the netlist lacks fails} -body {
+    set sizes [makeFile "Q 1000 200\n" unknown.txt]
+    lindex [wells [file join $cases extracted_fingers.spice] $sizes] 0
+} -result 1
+
+test wells-4 {a missing or empty wells file fails} -body {
+    set empty [makeFile "" empty.txt]
+    list [lindex [wells [file join $cases extracted_fingers.spice] [file join [temporaryDirectory] none.txt]] 0] \
+        [lindex [wells [file join $cases extracted_fingers.spice] $empty] 0]
+} -result {1 1}
+
 cleanupTests
