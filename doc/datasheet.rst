@@ -522,7 +522,7 @@ Start-up
    .. image:: startup.png
 
 Layout
-   The drawn core, 304 um by 328 um (``make layout-plot``).
+   The drawn core, 260 um by 268 um (``make layout-plot`` on commit 7bf797d).
 
    .. image:: core_layout.png
 

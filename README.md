@@ -142,22 +142,30 @@ layout slip that LVS catches.
 The core (both attenuators, both level shifters, the Gilbert cell and its rppd
 loads) is drawn by `layout/core.tcl`, which Magic runs from `make layout`. Every
 device comes from the kit's Magic generators, and the wiring is painted by the
-script. The cell is 304 um by 328 um (99,765 um2).
+script. The cell is 260 um by 268 um (69,614 um2). The channel's Metal5 tracks
+run over the small blocks and the top rows of the quad, with the quiet nets
+(VSS, VDD, SA, SB) lowest, so there is no routing channel of its own.
 
 | block | placement |
 |---|---|
-| quad | each pair in its own n-well on its common source (SA, SB), six rows of ten two-finger units per well in ABBA order, reversed on every other row, shorted dummies at the row ends, tie strips between rows |
+| quad | each pair in its own n-well on its common source (SA, SB), six rows of ten two-finger units per well in ABBA order, reversed on every other row, shorted dummies at the row ends, tie strips between rows, and a substrate ring on VSS around both wells and across the gap between them |
 | tail pair | one ABBA row with dummies in its own well on TAIL |
-| loads | eight 10 um by 52.75 um segments a side, interdigitated ABAB with a dummy at each end, inside a substrate ring |
+| loads | eight 10 um by 52.75 um segments a side in the order ABBA ABBA BAAB BAAB with a dummy at each end, inside a substrate ring; GN's string is GP's turned half round about the array's centre, both return to VSS at a star in the middle, and GP and GN are labelled at the strings' terminals |
 | attenuators, level shifters | each pair mirror-symmetric, the sink pairs ABBA with dummies |
 
 `signoff run signoff/core.toml` finds no DRC error in the kit's deck, matches
-the layout to the schematic in netgen, and reads the core row on the
-extraction. A planted layout slip (the second quad pair given the first pair's
-drains) is caught by LVS. The channel's configuration simulates the same
-extraction with its parallel fingers merged by `layout/merge_fingers.tcl`
-(336 fingers into 27 devices), which signoff checks against the schematic
-before it uses it.
+the layout to the schematic in netgen, and reads the core rows on the
+extraction with wire resistance. The core_balance row holds GP - GN at balance
+within 23 uV, where a load wired through 1 ohm more metal would show about
+50 uV. A planted layout slip (the second quad pair given the first pair's
+drains) is caught by LVS. The channel's configuration simulates the
+capacitance-only extraction with its parallel fingers merged by
+`layout/merge_fingers.tcl` (336 fingers into 27 devices), which signoff checks
+against the schematic before it uses it. Magic's extraction gives the quad
+wells no capacitance to the substrate, so `layout/well_caps.tcl` adds 1.60 pF
+to SA and to SB in both netlists, from the well sizes that the layout script
+writes and the kit's zero-bias NWell junction coefficients (a pessimistic
+estimate, listed in `signoff/pending`).
 
 ![Core layout](doc/core_layout.png)
 
