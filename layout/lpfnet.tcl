@@ -1,12 +1,12 @@
 # Layout of the filter network from the kit's Magic device generators, written to build/lpfnet/lpfnet.gds.
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/lpfnet.tcl
 
-# rhigh segments: width, length, and the order of each array (D is a dummy)
+# rhigh segments, width and length
 set feedback {2 150}
 set input {4 115}
 set divider {2 58}
 
-# cap_cmim units, no larger than the generator's 30 um; 40 a side make 51.9 pF
+# cap_cmim units within the generator's 30 um limit, 40 a side for 51.9 pF
 set filter_unit 29.36
 set ref_unit 28.95
 set rows 10
@@ -67,6 +67,7 @@ proc stub {x from to onto} {
         ring {rect via1 [expr {$x - 0.3}] [expr {$to - 0.1}] [expr {$x + 0.3}] [expr {$to + 0.1}]}
         link {rect via2 [expr {$x - 0.3}] [expr {$to - 0.3}] [expr {$x + 0.3}] [expr {$to + 0.3}]}
         bus {stack 2 4 [expr {$x - 0.3}] [expr {$to - 0.3}] [expr {$x + 0.3}] [expr {$to + 0.3}]}
+        default {error "stub onto $onto"}
     }
 }
 
@@ -205,11 +206,12 @@ proc draw {} {
     # Capacitors in columns of ten rows: P and N columns in common centroid, each
     # with one outer column, and REF's decoupling in the two outer columns.
     set pitch 30.56
+    set column_pitch 31.56
     set bottom [expr {$bus_top + 6.0}]
     set height [expr {$rows * $pitch}]
     set filter [capacitor lpfnet_cap_filter $filter_unit]
     set ref [capacitor lpfnet_cap_ref $ref_unit]
-    set x [expr {($right - ([llength $columns] * 31.56 - 1.0)) / 2.0 + 15.28}]
+    set x [expr {($right - ([llength $columns] * $column_pitch - 1.0)) / 2.0 + 15.28}]
     set left_edge [expr {min(-2.0, $x - 17.0)}]
     foreach kind $columns {
         switch $kind {
@@ -226,7 +228,7 @@ proc draw {} {
             }
         }
         set right_edge [expr {$x + 17.0}]
-        set x [expr {$x + 31.56}]
+        set x [expr {$x + $column_pitch}]
     }
     set right_edge [expr {max($right_edge, $right + 2.0)}]
 
