@@ -11,7 +11,7 @@ proc chain {name from to segments width length} {
     }
 }
 
-proc string_of {side first last} {
+proc feedback_arm {side first last} {
     set node $first
     for {set piece 1} {$piece <= 4} {incr piece} {
         set next [expr {$piece == 4 ? $last : "F$side$piece"}]
@@ -38,8 +38,8 @@ chain RINN GN SN 6 4 115
 
 puts "
 * feedback arms, 4 Mohm as four 1 Mohm pieces of nine 2u by 150u segments"
-string_of P SP REF
-string_of N SN OUT
+feedback_arm P SP REF
+feedback_arm N SN OUT
 
 puts "
 * Filter capacitors, 52 pF and 34500 um2 a side as 40 units, tau 0.2 ms with
