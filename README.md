@@ -182,6 +182,37 @@ is stricter than the kit's deck in two places: the deck grows ties by 20 um
 octagons and flags only an N+ area that no grown tie touches, and it misses a
 gap whose far side is wide too.
 
+## The drawn filter network
+
+The filter network (lpfnet: the input arms, the feedback strings, the filter
+capacitors and the REF divider with its decoupling) is drawn by
+`layout/lpfnet.tcl` in the same way. Each long rhigh resistor is a string of
+equal straight segments joined in series on Metal2 and Metal3, and each
+capacitor a set of cap_cmim units no larger than the generator's 30 um.
+`netlist/lpfnet.tcl` writes the schematic with one line for each segment and
+unit, so that each draws its own mismatch, at the earlier nominal values. The
+cell is 318 um by 493 um (156,940 um2, `lpfnet.area_um2` of `signoff run
+signoff/lpf.toml` on commit 3d76d72), with the resistor arrays below the
+capacitor array.
+
+| part | placement |
+|---|---|
+| feedback strings | 36 segments of 2 um by 150 um a side (four 1 Mohm pieces of nine), ABBA with a dummy at each end, inside a substrate ring |
+| input arms | six segments of 4 um by 115 um a side, ABBA with a dummy at each end, inside a substrate ring |
+| REF divider | two segments of 2 um by 58 um a side in common centroid, a dummy at each end, inside a substrate ring |
+| filter capacitors | 40 units of 29.36 um a side in ten rows of columns ordered R P N N P N P P N R, so each side has one outer column; bottom plates on REF and OUT |
+| REF decoupling | eight units of 28.95 um in the two outer columns (R), bottom plates on VSS |
+
+Magic writes rhigh without EXTBlock and without nSD. The script adds EXTBlock
+as a mask hint, as the core does for rppd, and nSD as a small GDS cell that it
+writes itself and Magic copies into its output, because Magic has no mask hint
+for nSD. `signoff run signoff/lpf.toml` finds no DRC error, matches the layout
+to the schematic, and catches a planted slip (the N feedback string landed on
+REF). Its two rows, tau and out_swing, stay open in `signoff/pending` until
+lpfamp and bias are drawn. The channel's configuration simulates lpfnet's
+extraction, one device for each segment and unit, and `make rules` measures
+it as it does the core.
+
 ## Crossings
 
 `make crossings` runs every channel and block bench once, without mismatch, at
