@@ -319,7 +319,7 @@ of the DC reading that no row bounds, the X-to-Y gap's reliance on a follower
 overdrive, the probes by device name in the start-up and model benches, the
 review's findings on the core's layout (E5 to E8), two findings on the kit's own
 DRC deck and extraction, and one on `signoff sim`'s judging of a row limited to
-other corners. The Miller fault is registered against model_gbw alone. The
+other corners, and the filter's two rows, which wait for lpfamp and bias to be drawn. The Miller fault is registered against model_gbw alone. The
 stability rows fail on it too, but as not measured, because the stability post
 stops on a common-mode margin outside -180 to 180 deg (see the failure notes),
 and signoff counts that as no catch. The design has no logic, because the range
@@ -368,9 +368,9 @@ calls it.
 
 | folder | contents |
 |---|---|
-| `netlist/` | one hand-written SPICE subcircuit a block: bias, fdamp, pganet, servo, pga, phtrim, atten, lshift, gilbert, core, lpfamp, lpfnet, lpf, kindemod |
+| `netlist/` | one SPICE subcircuit a block, hand-written except lpfnet, which `lpfnet.tcl` writes: bias, fdamp, pganet, servo, pga, phtrim, atten, lshift, gilbert, core, lpfamp, lpfnet, lpf, kindemod |
 | `benches/` | ngspice testbenches and their Tcl post scripts; `fixture.spice` is the bench bridge, the carrier feed and the code pins; `model/` and `trim/` hold the command benches' decks, and `offset/` the channel that the two offset benches share |
-| `layout/` | the core's Magic script and the finger merge of its extraction |
+| `layout/` | the Magic scripts of the core and the filter network, their shared drawing steps, and the finger merge of the core's extraction |
 | `rules/` | own measurement of LU.b and the wide-metal spacing rules |
 | `lib/kdmeas/` | the measurement package: cycle averages, least-squares fit and its largest residual, settling as the last exit from a band, phase margin, noise parts, quadrature angle and rejection, nearest trim code |
 | `lib/kdfit/` | the model's parameter fits: named values from a simulator log, the odd cubic, the multiplier of equation (9), the one-pole amplifier, the gain error |
