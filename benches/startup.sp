@@ -3,6 +3,7 @@
 .include netlist/lpf.spice
 .include netlist/kindemod.spice
 .include benches/fixture.spice
+.include benches/biasreplica.spice
 
 .param tramp=1u rng1=0 rng0=0 code=0
 .option method=gear reltol=1e-4
@@ -21,15 +22,17 @@ xdut vdd 0 inp inn carp carn range rng1 rng0 ph4 ph3 ph2 ph1 ph0 out ref kindemo
 rload out 0 50k
 cload out 0 20p
 
+* bias current and start-up branch, read on replicas
+xreplica xdut.nb xdut.pb xdut.xbias.st kdbiasreplica
+
 .control
 set strict_errorhandling
 optran 1 1 1 0 0 0
-set bias = xdut.xbias
 set failed = 0
 
 * conducting state at this corner, from the operating point
 op
-let ib = @n.{$bias}.xm1.nsg13_hv_nmos[ids]
+let ib = @n.xreplica.xib.nsg13_hv_nmos[ids]
 set ibop = "$&ib"
 let ib_ua = ib*1e6
 print ib_ua
@@ -43,6 +46,13 @@ if ib > 20.4e-6
   echo "error: operating point at $ibop A is out of the bias window"
   set failed = 1
 end
+* A start-up node that is not the bias's own would float at 0 V and read no current.
+let ipullup_na = @n.xreplica.xpullup.nsg13_hv_nmos[ids]*1e9
+print ipullup_na
+if ipullup_na < 1
+  echo "error: no pull-up current at ST, so the replicas do not see the start-up branch"
+  set failed = 1
+end
 if $failed = 1
   quit 1
 end
@@ -54,14 +64,14 @@ set wr_singlescale
 foreach ramp 1e-6 1e-3
   alterparam tramp = $ramp
   reset
-  save @n.{$bias}.xm1.nsg13_hv_nmos[ids] @n.{$bias}.xms2a.nsg13_hv_pmos[ids] @n.{$bias}.xms1.nsg13_hv_nmos[ids] vsup#branch
+  save @n.xreplica.xib.nsg13_hv_nmos[ids] @n.xreplica.xpullup.nsg13_hv_nmos[ids] @n.xreplica.xinject.nsg13_hv_nmos[ids] vsup#branch
   let tstop = $ramp + 60e-6
   let tmax = $ramp/5000 + 20e-9
   tran 10n $&tstop 0 $&tmax
 
   * bias current, start-up branch, supply current, conducting-state value
-  let ib = @n.{$bias}.xm1.nsg13_hv_nmos[ids]
-  let istart = abs(@n.{$bias}.xms2a.nsg13_hv_pmos[ids]) + abs(@n.{$bias}.xms1.nsg13_hv_nmos[ids])
+  let ib = @n.xreplica.xib.nsg13_hv_nmos[ids]
+  let istart = abs(@n.xreplica.xpullup.nsg13_hv_nmos[ids]) + abs(@n.xreplica.xinject.nsg13_hv_nmos[ids])
   let idd = -vsup#branch
   let ib_op = ib*0 + $ibop
   wrdata startup_$ramp ib istart idd ib_op

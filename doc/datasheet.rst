@@ -585,8 +585,8 @@ What is not covered
   0.3% to spare, for a carrier source of 1 kohm a pin, and were not run with
   mismatch. At four crossings of ``make crossings`` (commit f2c322a), with the
   trim's passives low and cold, the span falls to 15.65 to 15.997 deg.
-- The start-up bench and the model bench read devices by schematic names, so
-  the bias and the amplifier can't be drawn without new probes.
+- The model bench reads the amplifier's input capacitance by a schematic
+  device name, so the amplifier can't be drawn without a new probe.
 - The X-to-Y level gap of the core rests partly on the X follower's overdrive.
   The tail headroom row holds over the corners and the crossings.
 - Two findings on the kit's own DRC deck and extraction stand open (see the

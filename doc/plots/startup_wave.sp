@@ -3,6 +3,7 @@
 .include netlist/lpf.spice
 .include netlist/kindemod.spice
 .include benches/fixture.spice
+.include benches/biasreplica.spice
 
 .param tramp=1u rng1=0 rng0=0 code=0
 .option method=gear reltol=1e-4
@@ -20,11 +21,11 @@ xtrim ph4 ph3 ph2 ph1 ph0 kdtrim code={code}
 xdut vdd 0 inp inn carp carn range rng1 rng0 ph4 ph3 ph2 ph1 ph0 out ref kindemod
 rload out 0 50k
 cload out 0 20p
+xreplica xdut.nb xdut.pb xdut.xbias.st kdbiasreplica
 
 .control
 set strict_errorhandling
 optran 1 1 1 0 0 0
-set bias = xdut.xbias
 
 * same ramps and time steps as the bench, with the supply node saved as well
 set wr_vecnames
@@ -32,14 +33,14 @@ set wr_singlescale
 foreach ramp 1e-6 1e-3
   alterparam tramp = $ramp
   reset
-  save v(vdd) @n.{$bias}.xm1.nsg13_hv_nmos[ids] @n.{$bias}.xms2a.nsg13_hv_pmos[ids] @n.{$bias}.xms1.nsg13_hv_nmos[ids]
+  save v(vdd) @n.xreplica.xib.nsg13_hv_nmos[ids] @n.xreplica.xpullup.nsg13_hv_nmos[ids] @n.xreplica.xinject.nsg13_hv_nmos[ids]
   let tstop = $ramp + 60e-6
   let tmax = $ramp/5000 + 20e-9
   tran 10n $&tstop 0 $&tmax
 
   let supply = v(vdd)
-  let ib = @n.{$bias}.xm1.nsg13_hv_nmos[ids]
-  let istart = abs(@n.{$bias}.xms2a.nsg13_hv_pmos[ids]) + abs(@n.{$bias}.xms1.nsg13_hv_nmos[ids])
+  let ib = @n.xreplica.xib.nsg13_hv_nmos[ids]
+  let istart = abs(@n.xreplica.xpullup.nsg13_hv_nmos[ids]) + abs(@n.xreplica.xinject.nsg13_hv_nmos[ids])
   wrdata wave_$ramp supply ib istart
   let samples = length(time)
   print samples

@@ -285,7 +285,7 @@ Everything not met or not built yet is listed in `signoff/pending`, which CI
 prints: the noise transient at the corners other than tt, the trim's span at
 four crossings, the flicker noise
 of the DC reading that no row bounds, the X-to-Y gap's reliance on a follower
-overdrive, the probes by device name in the start-up and model benches, the
+overdrive, the probe by device name in the model bench, the
 review's findings on the core's layout (E5 to E8), two findings on the kit's own
 DRC deck and extraction, and one on `signoff sim`'s judging of a row limited to
 other corners. The Miller fault is registered against model_gbw alone. The
