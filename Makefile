@@ -154,13 +154,14 @@ records-spectrum: tools-plot model
 	rm -rf build/records/spectrum
 	tclsh records/spectrum.tcl $(MODEL_CORNERS)
 
-# own measurement of LU.b and the wide-metal spacing rules on the core
-rules: build/core/core.gds
+# own measurement of LU.b and the wide-metal spacing rules on the drawn blocks
+rules: build/core/core.gds build/bias/bias.gds
 	tclsh rules/check.tcl build/core/core.gds core
+	tclsh rules/check.tcl build/bias/bias.gds bias
 
 # block layouts from their Magic scripts; a failed run leaves no GDS behind
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := core
+DRAWN := core bias
 
 layout: $(foreach block,$(DRAWN),build/$(block)/$(block).gds)
 
@@ -173,6 +174,9 @@ magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(dir $@)magic.log 2>&
 endef
 
 build/core/core.gds: layout/core.tcl layout/draw.tcl
+	$(magic_layout)
+
+build/bias/bias.gds: layout/bias.tcl layout/draw.tcl
 	$(magic_layout)
 
 # the core's extraction with its parallel fingers merged, which the channel simulates
