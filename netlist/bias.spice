@@ -24,8 +24,4 @@ XMS2G P7 VSS P6 VDD sg13_hv_pmos w=0.4u l=10u ng=1
 XMS2H P8 VSS P7 VDD sg13_hv_pmos w=0.4u l=10u ng=1
 XMS2I P9 VSS P8 VDD sg13_hv_pmos w=0.4u l=10u ng=1
 XMS2J ST VSS P9 VDD sg13_hv_pmos w=0.4u l=10u ng=1
-
-* NB and PB to every block, about 1.5 mm of Metal2 each
-XWNB NB VSS cparasitic c=150f
-XWPB PB VSS cparasitic c=150f
 .ends bias
