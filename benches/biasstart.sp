@@ -62,7 +62,7 @@ foreach ramp 1e-6 1e-3
   reset
   save @n.xreplica.xib.nsg13_hv_nmos[ids] @n.xreplica.xpullup.nsg13_hv_nmos[ids] @n.xreplica.xinject.nsg13_hv_nmos[ids] vsup#branch
   let tstop = $ramp + 60e-6
-  let tmax = $ramp/5000 + 20e-9
+  let tmax = $ramp/10000 + 10e-9
   tran 10n $&tstop 0 $&tmax
 
   let ib = @n.xreplica.xib.nsg13_hv_nmos[ids]

@@ -66,7 +66,9 @@ foreach ramp 1e-6 1e-3
   reset
   save @n.xreplica.xib.nsg13_hv_nmos[ids] @n.xreplica.xpullup.nsg13_hv_nmos[ids] @n.xreplica.xinject.nsg13_hv_nmos[ids] vsup#branch
   let tstop = $ramp + 60e-6
-  let tmax = $ramp/5000 + 20e-9
+  * At 20 ns the fast ramp stopped on a step too small at ss_cold with the
+  * extracted bias, so the largest step is 10 ns there.
+  let tmax = $ramp/10000 + 10e-9
   tran 10n $&tstop 0 $&tmax
 
   * bias current, start-up branch, supply current, conducting-state value

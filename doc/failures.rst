@@ -297,6 +297,19 @@ Start-up fault read as a crash
    ``settled_fast`` or ``settled_slow`` at 0, which fails the startup row as a
    measurement.
 
+Start-up bench after the bias was drawn
+   The bench read the bias current and the start-up branch from XM1, XMS2A and
+   XMS1 by name, which the extraction renumbers. It now reads replicas of XM1,
+   XMS3 and XMS1 driven through unity buffers at the bias's own NB, PB and ST
+   (``benches/biasreplica.spice``). Once ST is low, XMS3 carries the whole
+   pull-up current. On the schematic both ways gave 4.494 us at tt. With the
+   extracted bias the fast ramp then stopped at ss_cold on a step too small
+   (0.6 us into the ramp, at a largest step of 20 ns). Small changes to the
+   extracted junction areas of the shorted dummies cleared it, so the failure
+   was numerical. The largest step is now 10 ns on the fast ramp and 110 ns on
+   the slow one, and the startup row reads 4.31 to 6.27 us over the locked
+   corners.
+
 Model
 -----
 

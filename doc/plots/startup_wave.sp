@@ -35,7 +35,7 @@ foreach ramp 1e-6 1e-3
   reset
   save v(vdd) @n.xreplica.xib.nsg13_hv_nmos[ids] @n.xreplica.xpullup.nsg13_hv_nmos[ids] @n.xreplica.xinject.nsg13_hv_nmos[ids]
   let tstop = $ramp + 60e-6
-  let tmax = $ramp/5000 + 20e-9
+  let tmax = $ramp/10000 + 10e-9
   tran 10n $&tstop 0 $&tmax
 
   let supply = v(vdd)
