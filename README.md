@@ -68,7 +68,9 @@ In the channel every bench simulates the core as extracted from its layout
 (Magic's capacitance extraction, parallel fingers merged), and the other blocks
 from their schematics with estimated wire loads. signoff prints these rows as
 "on the schematic", because the other blocks are not drawn. The core row is read
-on the core's own extraction, finger by finger.
+on the core's own extraction, finger by finger. The table was made with the
+bias from its schematic. The bias is now drawn and extracted too, and the
+benches rerun with it so far are listed under "The drawn bias".
 
 | row | limit | worst | unit | where | read on |
 |---|---|---|---|---|---|
@@ -161,9 +163,69 @@ before it uses it.
 
 ![Core layout](doc/core_layout.png)
 
+## The drawn bias
+
+The bias (the beta multiplier, its rppd and the start-up branch) is drawn by
+`layout/bias.tcl`, which sources the same drawing steps as the core. The cell is
+132.6 um by 67.5 um (8,951 um2).
+
+| part | placement |
+|---|---|
+| NMOS mirror (XM1, XM2) | 4u/2u units over three rows sharing tie strips: two XM2 units in the lower and upper rows, XM1 in the middle row, so both devices have their centroid on XM1's unit; shorted dummies at every row end |
+| PMOS pair (XM3, XM4) | side by side on a shared VDD column in one n-well, dummies at the ends |
+| rppd (XR1) | two 2 um by 54 um segments in series inside a substrate ring |
+| start-up | the ten-finger pull-up stack along the bottom in its own n-well, XMS3 and XMS1 at the far end from the mirrors |
+
+The NB and PB routes to the blocks are not part of the cell, so their 150 fF
+estimates sit at the channel's top level. The channel's configuration
+simulates the bias as extracted, and `signoff/bias.toml` judges the bias alone
+on its extraction: the start-up time at every corner and the NB and PB mirror
+currents at tt.
+
+The testbenches can't name the bias's devices in an extraction, so the startup
+bench reads replicas (`benches/biasreplica.spice`). These are copies of XM1,
+XMS3 and XMS1 with the same sizes, driven through unity buffers at the bias's
+own NB, PB and ST voltages, so each carries its original's drain current
+without loading the bias. XM1's replica gives the bias current. Once ST is low,
+XMS3 carries the pull-up's whole current, so the start-up branch is read as
+XMS3's current plus XMS1's. ST is an inner net that the extraction keeps by its
+schematic name and that the layout labels. A replica on a net other than ST
+reads no pull-up current, which the benches refuse.
+
+`signoff run signoff/bias.toml` on commit 34e7195 ended SIGNOFF PASS: no DRC
+error, an LVS match, the three rows below, and the planted single pull-up
+caught by bias_startup (60 us, never settled).
+
+| row | limit | figure | unit | where |
+|---|---|---|---|---|
+| bias_startup | at most 20 | 0.028 to 0.047 | us | every locked corner, worst at ss_cold |
+| bias_nb_typ | 9 to 12.5 | 10.44 | uA | tt |
+| bias_pb_typ | 9 to 12.5 | 10.18 | uA | tt |
+
+The channel benches below were run one at a time with `signoff sim
+signoff/kindemod.toml BENCH --corner CORNER` on the same commit, with the bias
+and the core extracted. The figures in parentheses come from the same runs with
+the bias from its schematic.
+
+| row | limit | figure | unit | where |
+|---|---|---|---|---|
+| startup | at most 20 | 4.58 (4.49) | us | tt |
+| startup | at most 20 | 5.10, 6.27, 4.31 | us | ss_cold, ss_hot, ff_hot |
+| powerup_x | at most 2 | 1.013 (1.012) | ms | tt |
+| steer, steer_typ | at most 0.45, 0.30 | 0.228 (0.227) | | tt |
+| tail_headroom | at least 1.414 | 2.374 (2.373) | | tt |
+| pm_hi, pm_lo, pm_x | at least 50 | 85.2, 75.9, 79.7 | deg | tt |
+| pm_cm, pm_lpf, pm_servo | at least 50 | 63.2, 81.6, 83.6 | deg | tt |
+| a0 | at least 90 | 97.3 | dB | tt |
+| gbw_x | at least 140 | 196.2 (196.7) | MHz | tt |
+
+The bias current reads 10.20 uA at tt on the extraction and 10.25 uA on the
+schematic. The channel's other benches and the whole configuration have not
+been rerun with the drawn bias.
+
 ### Own layout rule checks
 
-`make rules` measures two of the kit's rules on the core in plain Tcl
+`make rules` measures two of the kit's rules on the core and the bias in plain Tcl
 (`rules/check.tcl`), apart from the kit's DRC. It reads the GDS, flattens every
 reference and works on the merged layers.
 
@@ -177,7 +239,8 @@ reference and works on the merged layers.
 It prints `lu_b_violations`, `lu_b_worst_um` (the largest distance from an N+
 point to its nearest tie) and `wide_metal_violations`, lists each violation with
 its place, and exits non-zero on a violation or on input it can't read. On the
-core it finds no violation, with the farthest N+ point 4.87 um from a tie. It
+core it finds no violation, with the farthest N+ point 4.87 um from a tie, and on
+the bias none, with 3.20 um. It
 is stricter than the kit's deck in two places: the deck grows ties by 20 um
 octagons and flags only an N+ area that no grown tie touches, and it misses a
 gap whose far side is wide too.
