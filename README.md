@@ -218,6 +218,7 @@ the bias from its schematic.
 | pm_cm, pm_lpf, pm_servo | at least 50 | 63.2, 81.6, 83.6 | deg | tt |
 | a0 | at least 90 | 97.3 | dB | tt |
 | gbw_x | at least 140 | 196.2 (196.7) | MHz | tt |
+| idd | at most 2.4 | 1.950 | mA | tt |
 
 The bias current reads 10.20 uA at tt on the extraction and 10.25 uA on the
 schematic. The channel's other benches and the whole configuration have not
