@@ -203,7 +203,8 @@ caught by bias_startup (60 us, never settled).
 | bias_pb_typ | 9 to 12.5 | 10.18 | uA | tt |
 
 The channel benches below were run one at a time with `signoff sim
-signoff/kindemod.toml BENCH --corner CORNER` on the same commit, with the bias
+signoff/kindemod.toml BENCH --corner CORNER` on the same commit (supply on
+45b0c04, which changed only documents), with the bias
 and the core extracted. The figures in parentheses come from the same runs with
 the bias from its schematic.
 
