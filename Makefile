@@ -155,13 +155,14 @@ records-spectrum: tools-plot model
 	tclsh records/spectrum.tcl $(MODEL_CORNERS)
 
 # own measurement of LU.b and the wide-metal spacing rules on the drawn blocks
-rules: build/core/core.gds build/lpfnet/lpfnet.gds
+rules: build/core/core.gds build/bias/bias.gds build/lpfnet/lpfnet.gds
 	tclsh rules/check.tcl build/core/core.gds core
+	tclsh rules/check.tcl build/bias/bias.gds bias
 	tclsh rules/check.tcl build/lpfnet/lpfnet.gds lpfnet
 
 # block layouts from their Magic scripts; a failed run leaves no GDS behind
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := core lpfnet
+DRAWN := core bias lpfnet
 
 layout: $(foreach block,$(DRAWN),build/$(block)/$(block).gds)
 
@@ -174,6 +175,9 @@ magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(dir $@)magic.log 2>&
 endef
 
 build/core/core.gds: layout/core.tcl layout/draw.tcl
+	$(magic_layout)
+
+build/bias/bias.gds: layout/bias.tcl layout/draw.tcl
 	$(magic_layout)
 
 build/lpfnet/lpfnet.gds: layout/lpfnet.tcl layout/draw.tcl
