@@ -154,13 +154,14 @@ records-spectrum: tools-plot model
 	rm -rf build/records/spectrum
 	tclsh records/spectrum.tcl $(MODEL_CORNERS)
 
-# own measurement of LU.b and the wide-metal spacing rules on the core
-rules: build/core/core.gds
+# own measurement of LU.b and the wide-metal spacing rules on the drawn blocks
+rules: build/core/core.gds build/lpfamp/lpfamp.gds
 	tclsh rules/check.tcl build/core/core.gds core
+	tclsh rules/check.tcl build/lpfamp/lpfamp.gds lpfamp
 
 # block layouts from their Magic scripts; a failed run leaves no GDS behind
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := core
+DRAWN := core lpfamp
 
 layout: $(foreach block,$(DRAWN),build/$(block)/$(block).gds)
 
@@ -175,13 +176,20 @@ endef
 build/core/core.gds: layout/core.tcl layout/draw.tcl
 	$(magic_layout)
 
-# the core's extraction with its parallel fingers merged, which the channel simulates
-extracted: build/extracted/core_merged.spice
+build/lpfamp/lpfamp.gds: layout/lpfamp.tcl layout/draw.tcl
+	$(magic_layout)
+
+# the drawn blocks' extractions with their parallel fingers merged, which the channel simulates
+extracted: build/extracted/core_merged.spice build/extracted/lpfamp_merged.spice
 
 build/extracted/core_merged.spice: build/core/core.gds layout/merge_fingers.tcl signoff/core.toml \
 		netlist/core.spice netlist/atten.spice netlist/lshift.spice netlist/gilbert.spice
 	signoff extract signoff/core.toml core
 	tclsh layout/merge_fingers.tcl build/extracted/core.spice $@
+
+build/extracted/lpfamp_merged.spice: build/lpfamp/lpfamp.gds layout/merge_fingers.tcl signoff/lpf.toml netlist/lpfamp.spice
+	signoff extract signoff/lpf.toml lpfamp
+	tclsh layout/merge_fingers.tcl build/extracted/lpfamp.spice $@
 
 # Magic plots in colour only with a display, so it runs under a virtual X server here
 layout-plot: build/core/core.gds

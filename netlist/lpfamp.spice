@@ -24,6 +24,10 @@ XM6 OUT X VSS VSS sg13_hv_nmos w=24u l=1u ng=3
 XM7 OUT PB VDD VDD sg13_hv_pmos w=192u l=2u ng=24
 
 * Miller compensation, 25 pF, with the nulling resistor near 1/gm2
+* The capacitor is four units because the kit allows at most 5625 um2 a MIM.
 XRZ X CZ VSS rppd w=2u l=30u
-XCC CZ OUT cap_cmim w=129u l=129u
+XCC1 CZ OUT cap_cmim w=57.9u l=71.8u
+XCC2 CZ OUT cap_cmim w=57.9u l=71.8u
+XCC3 CZ OUT cap_cmim w=57.9u l=71.8u
+XCC4 CZ OUT cap_cmim w=57.9u l=71.8u
 .ends lpfamp
