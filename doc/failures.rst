@@ -134,6 +134,13 @@ Filter amplifier offset of 0.45 to 0.51 mV sigma
    12 seeds with resistor mismatch exceeded the 0.4 mV aim. A 200u/10u pair and
    2 um wide input resistors bring the amplifier alone to 0.37 mV (20 seeds).
 
+Filter amplifier's Miller capacitor over the largest MIM
+   The 25 pF was one cap_cmim of 129 um by 129 um (16,641 um2), but the kit's
+   rules allow at most 5625 um2 for one MIM device (MIM.g in the kit's full
+   KLayout deck). The sign-off DRC run does not check that rule, so the drawn
+   capacitor would have passed it. The capacitor is now four units of 57.9 um
+   by 71.8 um in parallel, 24.98 pF in the kit's model as before.
+
 Core (atten, lshift, gilbert)
 -----------------------------
 
