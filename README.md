@@ -163,7 +163,7 @@ before it uses it.
 
 ### Own layout rule checks
 
-`make rules` measures two of the kit's rules on the core in plain Tcl
+`make rules` measures two of the kit's rules on the drawn blocks in plain Tcl
 (`rules/check.tcl`), apart from the kit's DRC. It reads the GDS, flattens every
 reference and works on the merged layers.
 
@@ -177,10 +177,56 @@ reference and works on the merged layers.
 It prints `lu_b_violations`, `lu_b_worst_um` (the largest distance from an N+
 point to its nearest tie) and `wide_metal_violations`, lists each violation with
 its place, and exits non-zero on a violation or on input it can't read. On the
-core it finds no violation, with the farthest N+ point 4.87 um from a tie. It
+core it finds no violation, with the farthest N+ point 4.87 um from a tie. On
+the filter amplifier it finds none either, with the farthest N+ point 6.20 um
+from a tie. It
 is stricter than the kit's deck in two places: the deck grows ties by 20 um
 octagons and flags only an N+ area that no grown tie touches, and it misses a
 gap whose far side is wide too.
+
+## The drawn filter amplifier
+
+The filter amplifier (lpfamp) is drawn by `layout/lpfamp.tcl` from the same
+generators and with the core's row and spine steps. The cell is 255 um by
+190 um (48,621 um2).
+
+| devices | placement |
+|---|---|
+| input pair XM1, XM2 | five rows of twenty two-finger units (20 um by 2 um fingers) in ABBA order, reversed on every other row, shorted dummies at the row ends, one well on VDD with n-well ties between the rows |
+| tail XMT, output source XM7 | one row in the same well, each tail finger pair between two output finger pairs, dummies at the ends |
+| mirror loads XM3A, XM3B, XM4A, XM4B | four rows of 10 um by 10 um fingers with substrate ties between them |
+| output sink XM6, nulling resistor XRZ | beside each other under the capacitor, XM6 between substrate ties, XRZ with its EXTBlock as a mask hint |
+| Miller capacitor XCC1 to XCC4 | four cap_cmim units of 57.9 um by 71.8 um, two by two, bottom plates (OUT) merged on Metal5 and top plates (CZ) joined on TopMetal1 |
+
+Each series load is drawn in half units, one lower and one upper finger that
+share their middle column. The rows hold them in the orders LRR, RLL, LLR and
+RRL (L for the XM3 side, R for XM4), which puts both sides' centroids, and each
+device's, in the middle of the block in x and in y. The ends of every row that
+meet a drain column carry a dummy shorted to that drain, two on D1 and two on X.
+NB is not used inside, so it is labelled on a stub of Metal4 that keeps it among
+the extracted ports.
+
+`signoff run signoff/lpf.toml` on commit 5a6ca20 ended SIGNOFF PASS. It found
+no DRC error, matched the layout to the schematic and read one row on the
+extraction, the amplifier's gain-bandwidth as a unity-gain follower into
+50 kohm and 20 pF (`benches/lpfamp.sp`): 4.98 MHz at worst (ss_hot) against
+2 MHz. The same bench printed a phase margin of 56.9 deg or more as a follower
+(ss_cold) and A0 of 89.3 dB or more.
+
+The channel's configuration simulates the same extraction with its parallel
+fingers merged (283 fingers into 14 devices). The channel benches below ran at
+tt alone with `signoff sim signoff/kindemod.toml BENCH --corner tt` on commit
+d8f7150, so with both the core and the filter amplifier extracted. Every row
+they print was met.
+
+| bench | figures at tt |
+|---|---|
+| lpfac | tau 0.198 ms, out_max 3.26 V, DC gain 15.97 |
+| stab | pm_lpf 75.8 deg (81.6 deg with the schematics), the other loops as on the schematic |
+| noise | 14.64 nV/rtHz, the filter's share 5.07 nV/rtHz (5.09 with the schematics) |
+| offset | -3.36% of FS, 3 sigma of 20 seeds |
+| demod | NL 0.083% in every range, ratio 3.990, ratio_x 3.998, span 1.086 V |
+| settle, range, supply | 0.924 ms, 1.145 ms, 1.958 mA |
 
 ## Crossings
 
@@ -315,14 +361,14 @@ The project needs these on the machine:
 | command | what it does |
 |---|---|
 | `make test` | what CI runs: the Tcl test suite, the own rule checks on the drawn core, `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
-| `make layout` | draws the core into `build/core/core.gds` |
+| `make layout` | draws the core and the filter amplifier into `build/core/core.gds` and `build/lpfamp/lpfamp.gds` |
 | `make model` | compiles the Verilog-A model into `build/model/kindemod.osdi` |
 | `make model-params` | runs the model bench at every corner and leaves each corner's `.model` card in `build/model/` |
 | `make records` | the long records on the model (outside CI, about 29 minutes) |
 | `make datasheet-plots` | remakes the datasheet's start-up and corner plots (about 4 minutes) |
 | `make datasheet-figures` | the datasheet's tables of the gain's coefficients, each stage's lag and the trim's angles, into `doc/records/` (about 4 minutes) |
-| `make extracted` | extracts the core with signoff and merges its parallel fingers into `build/extracted/core_merged.spice` |
-| `make rules` | own LU.b and wide-metal checks on the core |
+| `make extracted` | extracts the core and the filter amplifier with signoff and merges their parallel fingers into `build/extracted/core_merged.spice` and `build/extracted/lpfamp_merged.spice` |
+| `make rules` | own LU.b and wide-metal checks on the core and the filter amplifier |
 | `make signoff` | the sign-off runs alone |
 | `make sim BENCH=settle CORNER=ss_cold` | one bench at one corner |
 | `make demo` | the demodulated transfer curve at tt in the three ranges, plotted to `build/demo/demod_tt.png` |
@@ -339,7 +385,7 @@ calls it.
 |---|---|
 | `netlist/` | one hand-written SPICE subcircuit a block: bias, fdamp, pganet, servo, pga, phtrim, atten, lshift, gilbert, core, lpfamp, lpfnet, lpf, kindemod |
 | `benches/` | ngspice testbenches and their Tcl post scripts; `fixture.spice` is the bench bridge, the carrier feed and the code pins; `model/` and `trim/` hold the command benches' decks, and `offset/` the channel that the two offset benches share |
-| `layout/` | the core's Magic script and the finger merge of its extraction |
+| `layout/` | the Magic scripts of the core and the filter amplifier, their shared steps and the finger merge of their extractions |
 | `rules/` | own measurement of LU.b and the wide-metal spacing rules |
 | `lib/kdmeas/` | the measurement package: cycle averages, least-squares fit and its largest residual, settling as the last exit from a band, phase margin, noise parts, quadrature angle and rejection, nearest trim code |
 | `lib/kdfit/` | the model's parameter fits: named values from a simulator log, the odd cubic, the multiplier of equation (9), the one-pole amplifier, the gain error |
