@@ -333,8 +333,9 @@ four crossings, the flicker noise
 of the DC reading that no row bounds, the X-to-Y gap's reliance on a follower
 overdrive, the probes by device name in the start-up and model benches, the
 review's findings on the core's layout (E5 to E8), two findings on the kit's own
-DRC deck and extraction, and one on `signoff sim`'s judging of a row limited to
-other corners. The Miller fault is registered against model_gbw alone. The
+DRC deck and extraction, one on the junction area that the extraction gives
+shorted dummies, and one on `signoff sim`'s judging of a row limited to other
+corners. The Miller fault is registered against model_gbw alone. The
 stability rows fail on it too, but as not measured, because the stability post
 stops on a common-mode margin outside -180 to 180 deg (see the failure notes),
 and signoff counts that as no catch. The design has no logic, because the range
