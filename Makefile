@@ -155,14 +155,15 @@ records-spectrum: tools-plot model
 	tclsh records/spectrum.tcl $(MODEL_CORNERS)
 
 # own measurement of LU.b and the wide-metal spacing rules on the drawn blocks
-rules: build/core/core.gds build/bias/bias.gds build/lpfnet/lpfnet.gds
+rules: build/core/core.gds build/bias/bias.gds build/lpfamp/lpfamp.gds build/lpfnet/lpfnet.gds
 	tclsh rules/check.tcl build/core/core.gds core
 	tclsh rules/check.tcl build/bias/bias.gds bias
+	tclsh rules/check.tcl build/lpfamp/lpfamp.gds lpfamp
 	tclsh rules/check.tcl build/lpfnet/lpfnet.gds lpfnet
 
 # block layouts from their Magic scripts; a failed run leaves no GDS behind
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := core bias lpfnet
+DRAWN := core bias lpfamp lpfnet
 
 layout: $(foreach block,$(DRAWN),build/$(block)/$(block).gds)
 
@@ -180,6 +181,9 @@ build/core/core.gds: layout/core.tcl layout/draw.tcl
 build/bias/bias.gds: layout/bias.tcl layout/draw.tcl
 	$(magic_layout)
 
+build/lpfamp/lpfamp.gds: layout/lpfamp.tcl layout/draw.tcl
+	$(magic_layout)
+
 build/lpfnet/lpfnet.gds: layout/lpfnet.tcl layout/draw.tcl
 	$(magic_layout)
 
@@ -187,7 +191,7 @@ build/lpfnet/lpfnet.gds: layout/lpfnet.tcl layout/draw.tcl
 # added: with wire resistance for the core's own configuration, and capacitance only
 # with the parallel fingers merged for the channel. signoff writes both to
 # build/extracted/core.spice, so they run in turn.
-extracted: build/extracted/core_rc.spice build/extracted/core_merged.spice
+extracted: build/extracted/core_rc.spice build/extracted/core_merged.spice build/extracted/lpfamp_merged.spice
 
 build/extracted/core_rc.spice build/extracted/core_merged.spice &: build/core/core.gds \
 		layout/merge_fingers.tcl layout/well_caps.tcl signoff/core.toml signoff/kindemod.toml \
@@ -197,6 +201,15 @@ build/extracted/core_rc.spice build/extracted/core_merged.spice &: build/core/co
 	signoff extract -D netlist= signoff/kindemod.toml core
 	tclsh layout/merge_fingers.tcl build/extracted/core.spice build/extracted/core_fingers.spice
 	tclsh layout/well_caps.tcl build/extracted/core_fingers.spice build/core/core_wells.txt build/extracted/core_merged.spice
+
+build/extracted/lpfamp_merged.spice: build/lpfamp/lpfamp.gds layout/merge_fingers.tcl signoff/lpf.toml netlist/lpfamp.spice
+	signoff extract signoff/lpf.toml lpfamp
+	tclsh layout/merge_fingers.tcl build/extracted/lpfamp.spice $@
+
+# the filter amplifier's extraction with its parallel fingers merged, for the channel
+build/extracted/lpfamp_merged.spice: build/lpfamp/lpfamp.gds layout/merge_fingers.tcl signoff/lpf.toml netlist/lpfamp.spice
+	signoff extract signoff/lpf.toml lpfamp
+	tclsh layout/merge_fingers.tcl build/extracted/lpfamp.spice $@
 
 # Magic plots in colour only with a display, so it runs under a virtual X server here
 layout-plot: build/core/core.gds
