@@ -19,7 +19,7 @@ unit:
 	tclsh tests/all.tcl
 
 # The configurations run side by side, each into its own log, because the core's
-# run uses four of the cores for three minutes; their logs are printed in turn,
+# benches on its rc extraction take most of the run; their logs are printed in turn,
 # and a run that left no exit status fails.
 signoff: layout extracted model
 	@mkdir -p build/logs

@@ -281,8 +281,10 @@ as a mask hint, as the core does for rppd, and nSD as a small GDS cell that it
 writes itself and Magic copies into its output, because Magic has no mask hint
 for nSD. `signoff run signoff/lpf.toml` finds no DRC error, matches the layout
 to the schematic, and catches a planted slip (the N feedback string landed on
-REF). Its two rows, tau and out_swing, stay open in `signoff/pending` until
-lpfamp and bias are drawn. The channel's configuration simulates lpfnet's
+REF). With lpfamp and the bias drawn too, the configuration holds all three
+and reads the filter's rows on their extractions: on commit c3bb4f9 it ended
+SIGNOFF PASS with out_swing 2.953 V at worst (at least 2.8), tau 0.317 ms
+(at most 0.43) and lpfamp_gbw 4.98 MHz (at least 2). The channel's configuration simulates lpfnet's
 extraction, one device for each segment and unit, and `make rules` measures
 it as it does the core.
 
