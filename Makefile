@@ -202,10 +202,6 @@ build/extracted/core_rc.spice build/extracted/core_merged.spice &: build/core/co
 	tclsh layout/merge_fingers.tcl build/extracted/core.spice build/extracted/core_fingers.spice
 	tclsh layout/well_caps.tcl build/extracted/core_fingers.spice build/core/core_wells.txt build/extracted/core_merged.spice
 
-build/extracted/lpfamp_merged.spice: build/lpfamp/lpfamp.gds layout/merge_fingers.tcl signoff/lpf.toml netlist/lpfamp.spice
-	signoff extract signoff/lpf.toml lpfamp
-	tclsh layout/merge_fingers.tcl build/extracted/lpfamp.spice $@
-
 # the filter amplifier's extraction with its parallel fingers merged, for the channel
 build/extracted/lpfamp_merged.spice: build/lpfamp/lpfamp.gds layout/merge_fingers.tcl signoff/lpf.toml netlist/lpfamp.spice
 	signoff extract signoff/lpf.toml lpfamp

@@ -13,26 +13,6 @@ set output build/bias/bias.gds
 
 source [file join [file dirname [info script]] draw.tcl]
 
-# spine "net x" -> y of every spot that reaches it
-set spines [dict create]
-
-# The wiring follows the core's: each net leaves its row on a vertical Metal4 spine,
-# and the spines of a net meet on its own horizontal Metal5 track at the top.
-proc to_spine {net x y1 y2 lower} {
-    global spines
-    stack $lower 4 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
-    dict lappend spines "$net $x" $y1 $y2
-}
-
-proc spines_at {x step args} {
-    set sides [dict create]
-    foreach net $args {
-        dict set sides $net $x
-        set x [expr {$x + $step}]
-    }
-    return $sides
-}
-
 # One row of fingers at least 3 um wide, column 0 at (x0, y0), as in the core.
 #   columns  net of each source/drain column
 #   gates    net of each finger; "" is a dummy, its gate tied to its outer column
