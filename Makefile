@@ -154,12 +154,14 @@ records-spectrum: tools-plot model
 	rm -rf build/records/spectrum
 	tclsh records/spectrum.tcl $(MODEL_CORNERS)
 
-# own measurement of LU.b and the wide-metal spacing rules on the drawn blocks
+# own measurement of LU.b and the wide-metal spacing rules on the drawn blocks, and
+# of MIM.g on every netlist
 rules: build/core/core.gds build/bias/bias.gds build/lpfamp/lpfamp.gds build/lpfnet/lpfnet.gds
 	tclsh rules/check.tcl build/core/core.gds core
 	tclsh rules/check.tcl build/bias/bias.gds bias
 	tclsh rules/check.tcl build/lpfamp/lpfamp.gds lpfamp
 	tclsh rules/check.tcl build/lpfnet/lpfnet.gds lpfnet
+	tclsh rules/mim.tcl netlist/*.spice
 
 # block layouts from their Magic scripts; a failed run leaves no GDS behind
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

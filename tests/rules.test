@@ -367,4 +367,24 @@ test command-13 {without a cell name the single top cell is used, two top cells 
     list $one $two
 } -match glob -result {0 {2 {rules: * has 2 top cells (other top), name one}}}
 
+# rules/mim.tcl on netlists: exit code and its lines
+proc mim {args} {
+    set code 0
+    if {[catch {exec tclsh [file join $::root rules mim.tcl] {*}$args 2>@1} output options]} {
+        set code [lindex [dict get $options -errorcode] 2]
+    }
+    return [list $code [split $output \n]]
+}
+
+test mim-1 {a MIM over 5625 um2 is listed, one of exactly 5625 is not, comments are skipped} -body {
+    lassign [mim [file join $root tests cases mim_sizes.spice]] status lines
+    list $status [lsearch -all -inline $lines MIM.g*] [lsearch -inline $lines mim_largest*] [lsearch -inline $lines mim_devices*]
+} -match glob -result {1 {{MIM.g: *mim_sizes.spice:3 XC1 at 5680 um2}} {mim_largest_um2 = 5680} {mim_devices = 3}}
+
+test mim-2 {a garbled width or a missing file cannot be read} -body {
+    list [lindex [mim [file join $root tests cases mim_garbled.spice]] 0] \
+        [lindex [mim [file join [temporaryDirectory] none.spice]] 0]
+} -result {2 2}
+
+
 cleanupTests

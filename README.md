@@ -245,6 +245,7 @@ reference and works on the merged layers.
 | M1.e, M1.f | 0.22 um beside Metal1 wider than 0.3 um over a run above 1 um, 0.6 um where width and run pass 10 um |
 | M2.e to M5.e, M2.f to M5.f | 0.24 um beside Metal2 to Metal5 wider than 0.39 um over a run above 1 um, 0.6 um where width and run pass 10 um |
 | TM2.bR | 5 um beside TopMetal2 wider than 5 um over a run above 50 um |
+| MIM.g | every cap_cmim instance of the netlists at most 5625 um2 (`rules/mim.tcl`, drawn blocks or not) |
 
 It prints `lu_b_violations`, `lu_b_worst_um` (the largest distance from an N+
 point to its nearest tie) and `wide_metal_violations`, lists each violation with
