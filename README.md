@@ -235,9 +235,10 @@ been rerun with the drawn bias.
 
 ### Own layout rule checks
 
-`make rules` measures two of the kit's rules on the drawn blocks in plain Tcl
-(`rules/check.tcl`), apart from the kit's DRC. It reads the GDS, flattens every
-reference and works on the merged layers.
+`make rules` measures some of the kit's rules in plain Tcl, apart from the
+kit's DRC. `rules/check.tcl` reads a drawn block's GDS, flattens every
+reference and works on the merged layers, and `rules/mim.tcl` reads the
+netlists.
 
 | rule | what is measured |
 |---|---|
@@ -255,6 +256,9 @@ the bias none with 3.20 um, and on the filter amplifier none with 6.20 um. It
 is stricter than the kit's deck in two places: the deck grows ties by 20 um
 octagons and flags only an N+ area that no grown tie touches, and it misses a
 gap whose far side is wide too.
+`rules/mim.tcl` prints `mim_devices`, `mim_largest_um2` and `mim_violations`
+and fails the same way. On the netlists it finds 164 MIM devices, the largest
+5491 um2 (the servo's integrating capacitors).
 
 ## The drawn filter network
 
@@ -434,13 +438,12 @@ part sets most of the 0.15 uV rms over 0.1 to 10 Hz. The ripple at 100 kHz is
 
 Everything not met or not built yet is listed in `signoff/pending`, which CI
 prints: the noise transient at the corners other than tt, the trim's span at
-four crossings, the flicker noise
-of the DC reading that no row bounds, the X-to-Y gap's reliance on a follower
-overdrive, the probe by device name in the model bench, the
-review's findings on the core's layout (E5 to E8), two findings on the kit's own
-DRC deck and extraction, one on the junction area that the extraction gives
-shorted dummies, and one on `signoff sim`'s judging of a row limited to other
-corners. The Miller fault is registered against model_gbw alone. The
+four crossings, the flicker noise of the DC reading that no row bounds, the
+X-to-Y gap's reliance on a follower overdrive, the probe by device name in the
+model bench, CI's time, and six findings on the tools: the kit's DRC deck on
+wide metal and on MIM.g, and its extraction on gate wiring, on well
+capacitance and on junction areas, and `signoff sim`'s judging of a row limited
+to other corners. The Miller fault is registered against model_gbw alone. The
 stability rows fail on it too, but as not measured, because the stability post
 stops on a common-mode margin outside -180 to 180 deg (see the failure notes),
 and signoff counts that as no catch. The design has no logic, because the range
