@@ -254,7 +254,9 @@ configuration of the channel, judged at tt, ss_cold, ss_hot and ff_hot.
        ``layout/well_caps.tcl`` adds 1.60 pF to SA and to SB (18,648 um2 and
        624 um of well each, at the kit's zero-bias NWell junction
        coefficients) to the netlists that the core's and the channel's
-       benches simulate.
+       benches simulate. With it the core rows read core_nl 0.116% and
+       core_balance 1.37 uV at worst, and the channel rows as the README's
+       Results give them.
      - core rows and every channel row, on netlists with the well
        capacitance; listed in ``signoff/pending`` (kit_well_cap)
    * - E8

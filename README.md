@@ -230,8 +230,8 @@ the bias from its schematic.
 | idd | at most 2.4 | 1.950 | mA | tt |
 
 The bias current reads 10.20 uA at tt on the extraction and 10.25 uA on the
-schematic. The channel's other benches and the whole configuration have not
-been rerun with the drawn bias.
+schematic. The whole channel was then run with the drawn bias within `.ci/run`
+on commit 6eb9523 (see Results).
 
 ### Own layout rule checks
 
@@ -256,6 +256,7 @@ the bias none with 3.20 um, and on the filter amplifier none with 6.20 um. It
 is stricter than the kit's deck in two places: the deck grows ties by 20 um
 octagons and flags only an N+ area that no grown tie touches, and it misses a
 gap whose far side is wide too.
+
 `rules/mim.tcl` prints `mim_devices`, `mim_largest_um2` and `mim_violations`
 and fails the same way. On the netlists it finds 164 MIM devices, the largest
 5491 um2 (the servo's integrating capacitors).
@@ -323,19 +324,9 @@ extraction, the amplifier's gain-bandwidth as a unity-gain follower into
 (ss_cold) and A0 of 89.3 dB or more.
 
 The channel's configuration simulates the same extraction with its parallel
-fingers merged (283 fingers into 14 devices). The channel benches below ran at
-tt alone with `signoff sim signoff/kindemod.toml BENCH --corner tt` on commit
-d8f7150, so with both the core and the filter amplifier extracted. Every row
-they print was met.
-
-| bench | figures at tt |
-|---|---|
-| lpfac | tau 0.198 ms, out_max 3.26 V, DC gain 15.97 |
-| stab | pm_lpf 75.8 deg (81.6 deg with the schematics), the other loops as on the schematic |
-| noise | 14.64 nV/rtHz, the filter's share 5.07 nV/rtHz (5.09 with the schematics) |
-| offset | -3.36% of FS, 3 sigma of 20 seeds |
-| demod | NL 0.083% in every range, ratio 3.990, ratio_x 3.998, span 1.086 V |
-| settle, range, supply | 0.924 ms, 1.145 ms, 1.958 mA |
+fingers merged (283 fingers into 14 devices), and the Results above are read on
+it. Since commit efb9ef7 the amplifier's rows take the core's row step from
+`layout/draw.tcl`, whose tie straps run on Metal2 rather than Metal1.
 
 ## Crossings
 
