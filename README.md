@@ -46,85 +46,83 @@ by RANGE, untrimmed.
 
 The table gives the worst figure over the locked corners (tt 3.3 V 27 C, ss_cold
 3.0 V -40 C, ss_hot 3.0 V 125 C, ff_hot 3.6 V 125 C), as printed by `make signoff`
-(`signoff run` on `signoff/kindemod.toml` and `signoff/core.toml`) within
-`.ci/run` on a fresh clone of commit d10a181 (2026-12-25). Both configurations
-ended SIGNOFF PASS: 51 of 51 channel rows and its 3 faults, the core's row, DRC,
-LVS and its fault. That `.ci/run` took 32.3 minutes on 8 cores, over the 30
-minutes it is held to. Three changes followed, to what is simulated and when,
-not to what is judged. The offset_corners row reads range hi alone from a bench
-of its own (`offsethi`), where the offset bench had also simulated range x at
-three corners where no range-x row reads it. The model bench takes its range-hi
-runs at the corner's own supply for that end of the supply range rather than
-running them again. `make signoff` runs the core's and the channel's
-configurations side by side. `.ci/run` on a fresh clone of commit 793bcbe then
-printed the same figure for every row of both configurations and took 28.7
-minutes on 8 cores. `.ci/run` on a fresh clone of commit 87052a0, with the same
-simulations, ended SIGNOFF PASS in both configurations with the same worst figure
-for every row of the table below that the channel's run prints, but took 62.9
-minutes on another machine of 8 cores, where the channel's benches alone took
-3571 s; the row `ci_time` of `signoff/pending` keeps that open.
+within `.ci/run` on a fresh clone of commit 6eb9523 (2026-12-25). `make signoff`
+runs the four configurations side by side: the channel (`signoff/kindemod.toml`),
+the core, the bias and the filter. The core's, the bias's and the filter's
+ended SIGNOFF PASS, with DRC, LVS and a planted fault each. The channel's ended
+SIGNOFF FAIL: 43 of its 51 rows were met and its 3 faults caught, but the demod
+bench ran past signoff's default 30 minutes at ss_cold and ff_hot, so its eight
+rows (nl_hi, nl_lo, nl_x, ratio, ratio_x, function_all, edge, excitation) had
+no value there. The demod bench now has 75 minutes (commit f19b696), and those
+rows are given below from its runs at those corners alone. `.ci/run` has not yet
+been run on a commit with that change. That `.ci/run` took 77 minutes on this
+machine of 8 cores, over the 30 minutes it is held to (the row `ci_time` of
+`signoff/pending`).
 
-In the channel every bench simulates the core as extracted from its layout
-(Magic's capacitance extraction, parallel fingers merged), and the other blocks
-from their schematics with estimated wire loads. signoff prints these rows as
-"on the schematic", because the other blocks are not drawn. The core row is read
-on the core's own extraction, finger by finger. The table was made with the
-bias from its schematic. The bias is now drawn and extracted too, and the
-benches rerun with it so far are listed under "The drawn bias".
+In the channel every bench simulates the core, the bias, the filter amplifier
+and the filter network as extracted from their layouts (Magic's capacitance
+extraction, the core's and the filter amplifier's parallel fingers merged, the
+quad wells' capacitance added), and the amplifier, servo and trim from their
+schematics with estimated wire loads. signoff prints these rows as "on the
+schematic", because those three blocks are not drawn. The core's rows are read
+on the core's own extraction with wire resistance, finger by finger, and the
+bias's and the filter's rows on theirs. "Extracted" in the table means this
+channel.
 
 | row | limit | worst | unit | where | read on |
 |---|---|---|---|---|---|
-| nl_hi | at most 1 | 0.131 | % | ss_cold | extracted core |
-| nl_lo | at most 1 | 0.131 | % | ss_cold | extracted core |
-| nl_x | at most 1 | 0.131 | % | ss_cold | extracted core |
-| noise | at most 25 | 19.4 | nV/rtHz | ss_hot | extracted core |
-| noise_x | at most 25 | 14.2 | nV/rtHz | ss_hot | extracted core |
-| ratio | 3.92 to 4.08 | 3.983 |  | ss_hot | extracted core |
-| ratio_x | 3.92 to 4.08 | 3.996 |  | ss_hot | extracted core |
-| offset | -10 to 10 | -3.72 | % | tt, 3 sigma of 20 seeds | extracted core |
-| offset_x | -10 to 10 | -3.72 | % of range-x FS | tt, 3 sigma of 20 seeds | extracted core |
-| settle_hi, settle_lo, settle_x | at most 2 | 1.471 | ms | ss_cold | extracted core |
-| idd | at most 2.4 | 1.958 | mA | tt | extracted core |
-| model_gain | -2 to 2 | -0.557 | % | ss_hot, range x | model against the extracted core |
-| pm_hi | at least 50 | 84.2 | deg | ss_cold | extracted core as load |
-| pm_lo | at least 50 | 73.5 | deg | ss_cold | extracted core as load |
-| pm_x | at least 50 | 77.1 | deg | ss_cold | extracted core as load |
-| pm_cm | at least 50 | 61.7 | deg | ff_hot | extracted core as load |
-| pm_lpf | at least 50 | 80.6 | deg | ff_hot | extracted core |
-| pm_servo | at least 50 | 83.6 | deg | ff_hot | extracted core as load |
-| startup | at most 20 | 6.14 | us | ss_hot | extracted core |
-| function_typ | 0.96 to 1.44 | 1.086 | V | tt | extracted core |
-| function_all | 0.5 to 2 | 0.668 | V | ss_hot | extracted core |
-| nl_hi_stretch, nl_lo_stretch, nl_x_stretch | at most 0.5 | 0.131 | % | ss_cold | extracted core (stretch, met) |
-| noise_stretch | at most 15 | 19.4 | nV/rtHz | ss_hot | extracted core (stretch, missed) |
-| noise_x_stretch | at most 15 | 14.2 | nV/rtHz | ss_hot | extracted core (stretch, met) |
-| edge | at most 5 | 0.804 | % | ss_cold | extracted core |
-| excitation | 0.998 to 1.002 | 1.000 | V | every corner | bench |
-| steer | at most 0.45 | 0.287 |  | ss_cold | extracted core |
-| steer_typ | at most 0.3 | 0.227 |  | tt | extracted core |
-| tail_headroom | at least 1.414 | 2.088 |  | ss_hot | extracted core |
+| nl_hi | at most 1 | 0.131 | % | ss_cold, figure of commit d10a181 (timed out here, see below) | extracted |
+| nl_lo | at most 1 | 0.131 | % | ss_cold, figure of commit d10a181 (timed out here, see below) | extracted |
+| nl_x | at most 1 | 0.131 | % | ss_cold, figure of commit d10a181 (timed out here, see below) | extracted |
+| noise | at most 25 | 19.4 | nV/rtHz | ss_hot | extracted |
+| noise_x | at most 25 | 14.2 | nV/rtHz | ss_hot | extracted |
+| ratio | 3.92 to 4.08 | 3.983 |  | ss_hot, figure of commit d10a181 (timed out here, see below) | extracted |
+| ratio_x | 3.92 to 4.08 | 3.996 |  | ss_hot, figure of commit d10a181 (timed out here, see below) | extracted |
+| offset | -10 to 10 | -3.54 | % | tt, 3 sigma of 20 seeds | extracted |
+| offset_x | -10 to 10 | -3.54 | % of range-x FS | tt, 3 sigma of 20 seeds | extracted |
+| settle_hi, settle_lo, settle_x | at most 2 | 1.472 | ms | ss_cold | extracted |
+| idd | at most 2.4 | 1.950 | mA | tt | extracted |
+| model_gain | -2 to 2 | -0.548 | % | ss_hot, range x | model against the extracted channel |
+| pm_hi | at least 50 | 84.2 | deg | ss_cold | extracted blocks as load |
+| pm_lo | at least 50 | 73.6 | deg | ss_cold | extracted blocks as load |
+| pm_x | at least 50 | 77.1 | deg | ss_cold | extracted blocks as load |
+| pm_cm | at least 50 | 61.5 | deg | ff_hot | extracted blocks as load |
+| pm_lpf | at least 50 | 75.2 | deg | ss_cold | extracted |
+| pm_servo | at least 50 | 83.6 | deg | ff_hot | extracted blocks as load |
+| startup | at most 20 | 6.25 | us | ss_hot | extracted |
+| function_typ | 0.96 to 1.44 | 1.085 | V | tt | extracted |
+| function_all | 0.5 to 2 | 0.668 | V | ss_hot, figure of commit d10a181 (timed out here, see below) | extracted |
+| nl_hi_stretch, nl_lo_stretch, nl_x_stretch | at most 0.5 | 0.131 | % | ss_cold, figure of commit d10a181 (timed out here, see below) | extracted (stretch, met) |
+| noise_stretch | at most 15 | 19.4 | nV/rtHz | ss_hot | extracted (stretch, missed) |
+| noise_x_stretch | at most 15 | 14.2 | nV/rtHz | ss_hot | extracted (stretch, met) |
+| edge | at most 5 | 0.804 | % | ss_cold, figure of commit d10a181 (timed out here, see below) | extracted |
+| excitation | 0.998 to 1.002 | 1.000 | V | every corner, figure of commit d10a181 (timed out here, see below) | bench |
+| steer | at most 0.45 | 0.287 |  | ss_cold | extracted |
+| steer_typ | at most 0.3 | 0.228 |  | tt | extracted |
+| tail_headroom | at least 1.414 | 2.089 |  | ss_hot | extracted |
 | ratio_pga | 3.92 to 4.08 | 3.991 |  | ss_hot | schematic (amplifier alone) |
-| ratio_mismatch | 3.92 to 4.08 | 3.965 |  | ss_hot, 3 sigma of 20 seeds | schematic (amplifier alone) |
+| ratio_mismatch | 3.92 to 4.08 | 3.969 |  | ss_hot, 3 sigma of 20 seeds | schematic (amplifier alone) |
 | ratio_x_pga | 3.92 to 4.08 | 3.997 |  | ss_hot | schematic (amplifier alone) |
-| ratio_x_mismatch | 3.92 to 4.08 | 3.983 |  | ss_cold, 3 sigma of 20 seeds | extracted core, at the filter's input |
-| a0 | at least 90 | 91.2 | dB | ff_hot, range lo | extracted core as load |
-| gbw_x | at least 140 | 151.1 | MHz | ss_hot | extracted core as load |
-| out_swing | at least 2.8 | 2.953 | V | ss_hot | schematic (filter alone) |
-| tau | at most 0.43 | 0.317 | ms | ss_cold | schematic (filter alone) |
-| offset_corners | -10 to 10 | -7.16 | % | ss_hot, 3 sigma of 20 seeds | extracted core |
-| range_change | at most 2 | 1.824 | ms | ss_cold | extracted core |
-| powerup_x | at most 2 | 1.537 | ms | ss_cold | extracted core |
-| rejection_hi | at least 40 | 43.7 | dB | ss_hot | extracted core |
-| rejection_lo | at least 40 | 48.1 | dB | ff_hot | extracted core |
-| rejection_x | at least 40 | 45.9 | dB | ss_hot | extracted core |
-| trim_span | at least 16 | 16.04 | deg | ff_hot | extracted core as load |
-| trim_step | at most 0.8 | 0.797 | deg | ss_hot | extracted core as load |
-| trim_monotonic | at least 0.1 | 0.489 | deg | ff_hot | extracted core as load |
-| trim_plate_low, trim_plate_high | -0.3 V to 3.0 V | -0.047 to 1.986 | V | ff_hot, ss_cold | extracted core as load |
-| core_nl | at most 0.65 | 0.116 | % | ss_cold | extracted core alone |
-| model_gbw | 25 to 130 | 42.4 to 64.5 | MHz | ss_hot, ff_hot | model fitted on the amplifier's schematic |
-| model_vdd | -2 to 2 | -0.62 | % | ss_hot | model against the extracted core |
-| model_phase | -1 to 1 | 0.30 | deg | ss_hot | model against the extracted core |
+| ratio_x_mismatch | 3.92 to 4.08 | 3.986 |  | ss_cold, 3 sigma of 20 seeds | extracted, at the filter's input |
+| a0 | at least 90 | 91.2 | dB | ff_hot, range lo | extracted blocks as load |
+| gbw_x | at least 140 | 150.8 | MHz | ss_hot | extracted blocks as load |
+| out_swing | at least 2.8 | 2.953 | V | ss_hot | extracted filter alone |
+| tau | at most 0.43 | 0.317 | ms | ss_cold | extracted filter alone |
+| offset_corners | -10 to 10 | -6.66 | % | ss_hot, 3 sigma of 20 seeds | extracted |
+| range_change | at most 2 | 1.826 | ms | ss_cold | extracted |
+| powerup_x | at most 2 | 1.538 | ms | ss_cold | extracted |
+| rejection_hi | at least 40 | 44.3 | dB | ss_hot | extracted |
+| rejection_lo | at least 40 | 50.3 | dB | ff_hot | extracted |
+| rejection_x | at least 40 | 44.2 | dB | ss_hot | extracted |
+| trim_span | at least 16 | 16.04 | deg | ff_hot | extracted blocks as load |
+| trim_step | at most 0.8 | 0.797 | deg | ss_hot | extracted blocks as load |
+| trim_monotonic | at least 0.1 | 0.489 | deg | ff_hot | extracted blocks as load |
+| trim_plate_low, trim_plate_high | -0.3 V to 3.0 V | -0.047 to 1.986 | V | ff_hot, ss_cold | extracted blocks as load |
+| core_nl | at most 0.65 | 0.116 | % | ss_cold | extracted core alone, rc |
+| core_balance | -23 to 23 | 1.37 | uV | ss_hot | extracted core alone, rc |
+| model_gbw | 25 to 130 | 42.3 to 64.3 | MHz | ss_hot, ff_hot | model fitted on the amplifier's schematic |
+| model_vdd | -2 to 2 | -0.61 | % | ss_hot | model against the extracted channel |
+| model_phase | -1 to 1 | 0.30 | deg | ss_hot | model against the extracted channel |
 | model_balance | at most 500,000 | 25,016 | steps | every corner | model |
 
 The rows from edge on are the project's own. Noise is a `.noise` estimate at
