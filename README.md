@@ -71,13 +71,13 @@ channel.
 
 | row | limit | worst | unit | where | read on |
 |---|---|---|---|---|---|
-| nl_hi | at most 1 | 0.131 | % | ss_cold, figure of commit d10a181 (timed out here, see below) | extracted |
-| nl_lo | at most 1 | 0.131 | % | ss_cold, figure of commit d10a181 (timed out here, see below) | extracted |
-| nl_x | at most 1 | 0.131 | % | ss_cold, figure of commit d10a181 (timed out here, see below) | extracted |
+| nl_hi | at most 1 | 0.131 | % | ss_cold, with the demod runs below | extracted |
+| nl_lo | at most 1 | 0.131 | % | ss_cold, with the demod runs below | extracted |
+| nl_x | at most 1 | 0.131 | % | ss_cold, with the demod runs below | extracted |
 | noise | at most 25 | 19.4 | nV/rtHz | ss_hot | extracted |
 | noise_x | at most 25 | 14.2 | nV/rtHz | ss_hot | extracted |
-| ratio | 3.92 to 4.08 | 3.983 |  | ss_hot, figure of commit d10a181 (timed out here, see below) | extracted |
-| ratio_x | 3.92 to 4.08 | 3.996 |  | ss_hot, figure of commit d10a181 (timed out here, see below) | extracted |
+| ratio | 3.92 to 4.08 | 3.983 |  | ss_hot, with the demod runs below | extracted |
+| ratio_x | 3.92 to 4.08 | 3.996 |  | ss_hot, with the demod runs below | extracted |
 | offset | -10 to 10 | -3.54 | % | tt, 3 sigma of 20 seeds | extracted |
 | offset_x | -10 to 10 | -3.54 | % of range-x FS | tt, 3 sigma of 20 seeds | extracted |
 | settle_hi, settle_lo, settle_x | at most 2 | 1.472 | ms | ss_cold | extracted |
@@ -91,12 +91,12 @@ channel.
 | pm_servo | at least 50 | 83.6 | deg | ff_hot | extracted blocks as load |
 | startup | at most 20 | 6.25 | us | ss_hot | extracted |
 | function_typ | 0.96 to 1.44 | 1.085 | V | tt | extracted |
-| function_all | 0.5 to 2 | 0.668 | V | ss_hot, figure of commit d10a181 (timed out here, see below) | extracted |
-| nl_hi_stretch, nl_lo_stretch, nl_x_stretch | at most 0.5 | 0.131 | % | ss_cold, figure of commit d10a181 (timed out here, see below) | extracted (stretch, met) |
+| function_all | 0.5 to 2 | 0.668 | V | ss_hot, with the demod runs below | extracted |
+| nl_hi_stretch, nl_lo_stretch, nl_x_stretch | at most 0.5 | 0.131 | % | ss_cold, with the demod runs below | extracted (stretch, met) |
 | noise_stretch | at most 15 | 19.4 | nV/rtHz | ss_hot | extracted (stretch, missed) |
 | noise_x_stretch | at most 15 | 14.2 | nV/rtHz | ss_hot | extracted (stretch, met) |
-| edge | at most 5 | 0.804 | % | ss_cold, figure of commit d10a181 (timed out here, see below) | extracted |
-| excitation | 0.998 to 1.002 | 1.000 | V | every corner, figure of commit d10a181 (timed out here, see below) | bench |
+| edge | at most 5 | 0.804 | % | ss_cold, with the demod runs below | extracted |
+| excitation | 0.998 to 1.002 | 1.0005 | V | every corner, with the demod runs below | bench |
 | steer | at most 0.45 | 0.287 |  | ss_cold | extracted |
 | steer_typ | at most 0.3 | 0.228 |  | tt | extracted |
 | tail_headroom | at least 1.414 | 2.089 |  | ss_hot | extracted |
@@ -124,6 +124,13 @@ channel.
 | model_vdd | -2 to 2 | -0.61 | % | ss_hot | model against the extracted channel |
 | model_phase | -1 to 1 | 0.30 | deg | ss_hot | model against the extracted channel |
 | model_balance | at most 500,000 | 25,016 | steps | every corner | model |
+
+The demod rows combine the `.ci/run` at tt and ss_hot with `signoff sim
+signoff/kindemod.toml demod --corner C` at ss_cold and ff_hot on commit f19b696,
+one corner a run: at ss_cold NL 0.131% in every range, ratio 3.988, ratio_x
+3.999, span 1.419 V, edge 0.804% and excitation 1.0005 V; at ff_hot NL 0.044%,
+ratio 3.991, ratio_x 3.997, span 0.723 V, edge 0.278% and excitation 1.000 V.
+Every demod row is met there (function_typ, a tt row, is judged at tt alone).
 
 The rows from edge on are the project's own. Noise is a `.noise` estimate at
 OUT - REF with the carrier and excitation held at their peak, because ngspice has
