@@ -90,6 +90,26 @@ proc to_spine {net x y1 y2 lower} {
     dict lappend spines "$net $x" $y1 $y2
 }
 
+# Metal4 spine of a net at x over its spots ys; returns its ends. It stops on a spine of
+# another net less than 2 um away in x whose span it would meet.
+set drawn_spines {}
+
+proc spine {net x ys} {
+    global drawn_spines
+    set low [expr {[tcl::mathfunc::min {*}$ys] - 0.4}]
+    set high [expr {[tcl::mathfunc::max {*}$ys] + 0.4}]
+    foreach other $drawn_spines {
+        lassign $other other_net other_x other_low other_high
+        set overlap [expr {$low < $other_high + 0.5 && $other_low < $high + 0.5}]
+        if {$other_net ne $net && abs($other_x - $x) < 2.0 && $overlap} {
+            error "spine of $net at x = $x runs into the spine of $other_net at x = $other_x"
+        }
+    }
+    lappend drawn_spines [list $net $x $low $high]
+    rect m4 [expr {$x - 0.6}] $low [expr {$x + 0.6}] $high
+    return [list $low $high]
+}
+
 # spine positions of nets, step apart from x
 proc spines_at {x step args} {
     set sides [dict create]

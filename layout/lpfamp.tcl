@@ -38,20 +38,9 @@ proc mirror_row {halves} {
 # spines with their port labels at the top
 proc finish {ports} {
     global spines
-    set drawn {}
     dict for {key ys} $spines {
         lassign $key net x
-        set low [expr {[tcl::mathfunc::min {*}$ys] - 0.4}]
-        set high [expr {[tcl::mathfunc::max {*}$ys] + 0.4}]
-        foreach other $drawn {
-            lassign $other other_net other_x other_low other_high
-            set overlap [expr {$low < $other_high + 0.5 && $other_low < $high + 0.5}]
-            if {$other_net ne $net && abs($other_x - $x) < 2.0 && $overlap} {
-                error "spine of $net at x = $x runs into the spine of $other_net at x = $other_x"
-            }
-        }
-        lappend drawn [list $net $x $low $high]
-        rect m4 [expr {$x - 0.6}] $low [expr {$x + 0.6}] $high
+        lassign [spine $net $x $ys] low high
         if {[set index [lsearch $ports $net]] >= 0} {
             rect m4 [expr {$x - 0.6}] [expr {$high - 1.2}] [expr {$x + 0.6}] $high
             label $net c m4
