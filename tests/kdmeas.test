@@ -73,6 +73,62 @@ test cycle_means-1 {per-period means follow a ramp} -body {
     lmap {stop mean} $means {format %.4f $mean}
 } -result {0.5000 1.5000 2.5000 3.5000}
 
+# a single pole of 0.3 ms toward a final value, with the carrier's ripple
+proc approach_wave {start final} {
+    wave [format {expr {%s + (%s - %s) * exp(-$t / 3e-4) + 0.02 * cos(2 * acos(-1) * 1e5 * $t)}} \
+        $final $start $final] 30000 6e-4
+}
+
+test approach-1 {three back-to-back window means, oldest first} -body {
+    lassign [wave {expr {$t / 1e-4 + 0.5 * sin(2 * acos(-1) * 5e4 * $t)}} 8000 4e-4] times values
+    lmap mean [kdmeas::approach $times $values 3.5e-4 2e-5 5] {format %.4f $mean}
+} -result {1.0000 2.0000 3.0000}
+
+test approach-2 {windows before the waveform fail} -body {
+    lassign [approach_wave 0 1] times values
+    kdmeas::approach $times $values 2e-4 2e-5 5
+} -returnCodes error -match glob -result {*outside the waveform}
+
+test pole_final-1 {rising approach extrapolates to its final value} -body {
+    lassign [approach_wave 0 0.7] times values
+    set means [kdmeas::approach $times $values 6e-4 2e-5 5]
+    set ratio [kdmeas::pole_ratio [list $means]]
+    list [near $ratio [expr {exp(-1e-4 / 3e-4)}] 1e-6] [near [kdmeas::pole_final $means $ratio] 0.7 1e-6] \
+        [near [lindex $means 2] 0.7 1e-2]
+} -result {1 1 0}
+
+test pole_final-2 {falling approach keeps its sign} -body {
+    lassign [approach_wave 0.9 -0.2] times values
+    set means [kdmeas::approach $times $values 6e-4 2e-5 5]
+    format %.6f [kdmeas::pole_final $means [kdmeas::pole_ratio [list $means]]]
+} -result -0.200000
+
+test pole_ratio-1 {pooled ratio of unequal steps is the same in either order} -body {
+    lassign [approach_wave 0 0.7] times values
+    set large [kdmeas::approach $times $values 6e-4 2e-5 5]
+    lassign [approach_wave 0.5 0.45] times values
+    set small [kdmeas::approach $times $values 6e-4 2e-5 5]
+    set forward [kdmeas::pole_ratio [list $large $small]]
+    set reverse [kdmeas::pole_ratio [list $small $large]]
+    list [near $forward $reverse 1e-12] [format %.6f $forward]
+} -result [list 1 [format %.6f [expr {exp(-1.0 / 3)}]]]
+
+test pole_ratio-2 {a growing approach is no settling pole} -body {
+    kdmeas::pole_ratio {{0 1 3}}
+} -returnCodes error -match glob -result {*not a settling single pole}
+
+test pole_ratio-3 {approaches that never move fail} -body {
+    kdmeas::pole_ratio {{0.5 0.5 0.5}}
+} -returnCodes error -match glob -result {*no approach moves*}
+
+test pole_final-3 {garbled window mean fails} -body {
+    kdmeas::pole_final {0.1 nan? 0.3} 0.5
+} -returnCodes error -match glob -result {*is not a number}
+
+test pole_final-4 {two means are no approach} -body {
+    kdmeas::pole_final {0.1 0.2} 0.5
+} -returnCodes error -match glob -result {*three window means*}
+
 test linfit-1 {exact line} -body {
     set fit [kdmeas::linfit {-2 -1 0 1 2} {-5 -3 -1 1 3}]
     list [dict get $fit slope] [dict get $fit intercept]

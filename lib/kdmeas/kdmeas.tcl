@@ -6,7 +6,7 @@ package provide kdmeas 1.0
 namespace eval kdmeas {
     namespace export read_text read_table column cycle_average cycle_means linfit \
         nonlinearity_pct last_exit settle_time worst least read_loop phase_margin \
-        read_noise_parts quadrature nearest step_settling
+        read_noise_parts quadrature nearest step_settling approach pole_ratio pole_final
 }
 
 # a whole text file, or an error that names what was missing
@@ -161,6 +161,65 @@ proc kdmeas::cycle_means {times values t_start period} {
         error "kdmeas: waveform shorter than one period"
     }
     return $result
+}
+
+# A settling reading's approach: three means of whole periods, back to back,
+# the last ending at t_end, oldest first
+proc kdmeas::approach {times values t_end period cycles} {
+    CheckWave $times $values
+    if {$period <= 0 || $cycles < 1} {
+        error "kdmeas: period and cycle count must be positive"
+    }
+    set span [expr {$cycles * $period}]
+    set means {}
+    foreach windows {3 2 1} {
+        set start [expr {$t_end - $windows * $span}]
+        lappend means [WindowMean $times $values $start [expr {$start + $span}]]
+    }
+    return $means
+}
+
+# The ratio q of successive differences of single-pole approaches of one time
+# constant, pooled by least squares over all of them, so that a large step
+# outweighs a settled one. q is exp(-span / tau).
+proc kdmeas::pole_ratio {approaches} {
+    set products 0.0
+    set squares 0.0
+    foreach means $approaches {
+        CheckApproach $means
+        lassign $means first second third
+        set products [expr {$products + ($second - $first) * ($third - $second)}]
+        set squares [expr {$squares + ($second - $first) ** 2}]
+    }
+    if {$squares == 0} {
+        error "kdmeas: no approach moves, so no pole ratio"
+    }
+    set ratio [expr {$products / $squares}]
+    if {$ratio <= 0 || $ratio >= 1} {
+        error "kdmeas: approaches with a ratio of $ratio are not a settling single pole"
+    }
+    return $ratio
+}
+
+# final value of a single-pole approach whose differences shrink by q a window
+proc kdmeas::pole_final {means ratio} {
+    CheckApproach $means
+    if {![string is double -strict $ratio] || $ratio <= 0 || $ratio >= 1} {
+        error "kdmeas: pole ratio '$ratio' is not between 0 and 1"
+    }
+    lassign $means - second third
+    return [expr {$third + ($third - $second) * $ratio / (1 - $ratio)}]
+}
+
+proc kdmeas::CheckApproach {means} {
+    if {[llength $means] != 3} {
+        error "kdmeas: an approach is three window means, not '$means'"
+    }
+    foreach mean $means {
+        if {![string is double -strict $mean]} {
+            error "kdmeas: window mean '$mean' is not a number"
+        }
+    }
 }
 
 # least-squares line: dict slope, intercept, residuals
