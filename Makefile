@@ -8,6 +8,8 @@ CONFIG ?= signoff/kindemod.toml
 BENCH ?= demod
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := core bias lpfamp lpfnet
 
 .PHONY: test unit signoff pending sim demo doc-plots datasheet-plots datasheet-figures tools-plot crossings rules layout layout-plot extracted \
 	model model-params records records-linearity records-noise records-spectrum
@@ -154,18 +156,21 @@ records-spectrum: tools-plot model
 	rm -rf build/records/spectrum
 	tclsh records/spectrum.tcl $(MODEL_CORNERS)
 
-# own measurement of LU.b and the wide-metal spacing rules on the drawn blocks, and
-# of MIM.g on every netlist
-rules: build/core/core.gds build/bias/bias.gds build/lpfamp/lpfamp.gds build/lpfnet/lpfnet.gds
-	tclsh rules/check.tcl build/core/core.gds core
-	tclsh rules/check.tcl build/bias/bias.gds bias
-	tclsh rules/check.tcl build/lpfamp/lpfamp.gds lpfamp
-	tclsh rules/check.tcl build/lpfnet/lpfnet.gds lpfnet
-	tclsh rules/mim.tcl netlist/*.spice
+# Own wide-metal spacing check on the drawn blocks, by Magic's DRC, side by side
+rules: $(foreach block,$(DRAWN),build/$(block)/$(block).gds)
+	@for block in $(DRAWN); do \
+		( tclsh rules/check.tcl build/$$block/$$block.gds $$block > build/$$block/widemetal.log 2>&1; \
+			echo $$? > build/$$block/widemetal.rc ) & \
+	done; \
+	wait; \
+	failed=0; \
+	for block in $(DRAWN); do \
+		cat build/$$block/widemetal.log; \
+		[ "$$(cat build/$$block/widemetal.rc)" = 0 ] || failed=1; \
+	done; \
+	exit $$failed
 
 # block layouts from their Magic scripts; a failed run leaves no GDS behind
-MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := core bias lpfamp lpfnet
 
 layout: $(foreach block,$(DRAWN),build/$(block)/$(block).gds)
 
@@ -209,12 +214,16 @@ build/extracted/lpfamp_merged.spice: build/lpfamp/lpfamp.gds layout/merge_finger
 	signoff extract signoff/lpf.toml lpfamp
 	tclsh layout/merge_fingers.tcl build/extracted/lpfamp.spice $@
 
-# Magic plots in colour only with a display, so it runs under a virtual X server here
-layout-plot: build/core/core.gds
+# Magic plots in colour only with a display, so it runs under a virtual X server
+# here. The core is plotted at 900 pixels and the other blocks at 600, each from
+# its GDS. Magic exits 0 after a script error, so a plot is judged by its PNM.
+layout-plot: $(foreach block,$(DRAWN),build/$(block)/$(block).gds)
 	@command -v pnmtopng >/dev/null || { apt-get update -qq && apt-get install -y -qq netpbm; }
 	@command -v xvfb-run >/dev/null || { apt-get update -qq && apt-get install -y -qq xvfb xauth; }
-	@rm -f build/core/core.pnm
-	xvfb-run -a magic -d XR -noconsole -rcfile $(MAGICRC) doc/plot_layout.tcl </dev/null >build/core/plot.log 2>&1 \
-		|| { tail -20 build/core/plot.log; exit 1; }
-	pnmtopng build/core/core.pnm >build/core/core.png
-	mv build/core/core.png doc/core_layout.png
+	for block in $(DRAWN); do \
+		rm -f build/$$block/$$block.pnm; \
+		LAYOUT_BLOCK=$$block LAYOUT_WIDTH=$$(case $$block in core) echo 900;; *) echo 600;; esac) \
+			xvfb-run -a magic -d XR -noconsole -rcfile $(MAGICRC) doc/plot_layout.tcl </dev/null >build/$$block/plot.log 2>&1; \
+		test -s build/$$block/$$block.pnm || { tail -20 build/$$block/plot.log; exit 1; }; \
+		pnmtopng build/$$block/$$block.pnm >doc/$${block}_layout.png || exit 1; \
+	done

@@ -522,9 +522,18 @@ Start-up
    .. image:: startup.png
 
 Layout
-   The drawn core, 260 um by 268 um (``make layout-plot`` on commit 7bf797d).
+   The four drawn blocks, each plotted from its GDS by ``make layout-plot`` on
+   commit 187963b: the core (260 um by 268 um), the bias (132.6 um by 67.5 um),
+   the filter amplifier (255 um by 190 um) and the filter network (318 um by
+   493 um). The plots are not to one scale.
 
    .. image:: core_layout.png
+
+   .. image:: bias_layout.png
+
+   .. image:: lpfamp_layout.png
+
+   .. image:: lpfnet_layout.png
 
 Connecting a bridge and a carrier
 ---------------------------------

@@ -11,8 +11,14 @@ plan (N1 to N3). That review came after the change had been simulated, not
 before it. The signed-off channel was then read as a user would (E1 to E9), the
 plan of the later work was reviewed before it was built (L1 to L5), and a fresh
 reviewer read only the specification and that plan with the changes made while
-building it (L6 to L8). L6 to L8 came after those changes had been simulated. The table gives the failing case, its severity, what was done and the
-row, bench figure or test that covers it. Rows are those of the signoff
+building it (L6 to L8). L6 to L8 came after those changes had been simulated.
+The channel with range x, the trim and the drawn bias and filter was read and
+run at commit 389b361 (G1 to G7), and the plan's section on work beyond the
+specification was read by a reviewer with no part in it (the second table's R1
+to R5, which are not the first table's R1 to R4).
+
+The table gives the failing case, its severity, what was done and the row,
+bench figure or test that covers it. Rows are those of the signoff
 configuration of the channel, judged at tt, ss_cold, ss_hot and ff_hot.
 
 .. list-table::
@@ -337,3 +343,136 @@ configuration of the channel, judged at tt, ss_cold, ss_hot and ff_hot.
        about 0.9% for the unit. The datasheet states the carrier source that
        the trim is specified for.
      - trim_step and trim_span rows at every corner
+   * - G1
+     - The sign-off outgrew its machine. ``.ci/run`` took 34.9 min on one
+       8-core machine and 77 min on another, about 230 min of ngspice CPU,
+       mostly demod, the model bench, offsethi, the core's rc coretran, offset,
+       range and settle. CI stops at 120 min, and a 2-core machine could not
+       finish.
+     - high
+     - The benches spend less simulated time on the same methods: short holds
+       read by a single-pole extrapolation of whole-cycle means, settled
+       starts, and shorter model and core runs. Each changed figure moves by
+       under a tenth of its row's margin at ss_cold.
+     - ``make test``'s CPU in the README beside commit 389b361's on the same
+       machine; the before and after table in the failure notes; the ci_time
+       row of ``signoff/pending`` until CI holds 30 min
+   * - G2
+     - The rejection is lost hot when the part is trimmed once at 27 C. With
+       the codes best at tt held at 125 C, range hi reads 38.9 dB and range x
+       37.8 dB. The untrimmed lag moves from 4.33 deg at -40 C to 5.25 deg at
+       125 C, because it comes from the X level shifter's follower driving the
+       quad's gates, whose gm follows mobility, while the trim follows rppd and
+       cap_cmim.
+     - high
+     - Open, later design work: a faster X follower with an X-to-Y gap that
+       does not rest on its overdrive, a six-bit trim, and rows holding the tt
+       code at 125 C and -40 C to 40 dB in every range.
+     - none yet (listed in ``signoff/pending``)
+   * - G3
+     - The five-bit trim's window is too narrow: span at 0.80 of typical R C
+       and largest step at 1.23 need 20 steps of span per largest step, and
+       the bank gives 19.5, so four crossings miss the span.
+     - medium
+     - Open, later design work: six bits, 63 codes of about 0.33 deg at tt.
+     - trim_span and trim_step at every corner, ``make crossings``; the
+       trim_span_crossings row of ``signoff/pending``
+   * - G4
+     - The gain is not a number a system can hold: 89 to 189 V a unit of
+       imbalance in range hi over the corners, -0.4% per K and +20% per V, and
+       it follows the carrier.
+     - medium
+     - Open, later design work: a gain-calibration step from the carrier by
+       resistors (CAL pin), so that the system's ratio cancels the multiplier.
+     - none yet (listed in ``signoff/pending``)
+   * - G5
+     - The README was 503 lines, with layout notes and model tables between
+       the top and the commands, and ``make layout`` and ``make rules`` named
+       only two blocks.
+     - low
+     - The README keeps what the IP is, its diagram, its results and its
+       commands. The block notes moved to ``doc/layout.rst`` and the model's
+       to ``doc/model.rst``.
+     - the README
+   * - G6
+     - Only the core had a layout plot, and the datasheet's layout figure
+       showed the core alone.
+     - low
+     - ``make layout-plot`` plots all four drawn blocks, and the datasheet
+       shows them.
+     - ``doc/*_layout.png`` and the datasheet's Layout figure
+   * - G7
+     - The pending row kit_mim_area was not true. signoff's drc runs the
+       kit's extra rules beside the main deck, and they apply MIM.g. LU.b is in
+       the main deck, which signoff runs too. The own MIM.g and LU.b checks
+       repeated signoff's.
+     - medium
+     - The row and both own checks are gone. The own wide-metal check, where
+       the kit_wide_metal row stands, is now Magic's DRC with the kit's
+       widespacing rules (M1.e, M1.f, M2.e to M5.f, TM2.bR) on each drawn
+       block.
+     - ``make rules``; ``tests/rules.test`` on small planted layouts
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+A reviewer with no part in the plan read the specification, the plan with its
+section on work beyond the specification (then a one-sided calibration step
+and a six-bit trim), the earlier reviews, the locked limits, the netlists, the
+datasheet and the kit's resistor cards, and worked the cases by hand. The plan
+was changed as below. None of it is built yet, so every row is open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix in the plan
+     - covered by
+   * - R1
+     - A calibration step of +50% FS that always adds reads the slope near
+       d + d_cal/2, so the quad's cubic term (0.0066 of FS at tt, 0.0103 at
+       ss_cold) bows the calibrated reading by +1.26% of FS at +75% at tt and
+       +2.0% at ss_cold. At +FS the calibration asks 2.92 V of OUT at 3.0 V.
+     - high
+     - A sign pin (CALS) steps toward zero, which leaves 0.12 to 0.20% of FS
+       and keeps OUT within +-FS. The calibrated reading's row is 0.25% of FS
+       at -40 and 125 C.
+     - open: a calibrated-reading row at -75, 0 and +75% FS
+   * - R2
+     - With rppd input and rhigh feedback resistors the gain ratio spans 0.73
+       (ff_hot) to 1.20 (ss_cold) of today's, so function_all falls to about
+       0.53 V at ff_hot. The calibration strings load the carrier pins behind
+       1 kohm and lower the carrier by 0.66% in range lo.
+     - medium
+     - Input, feedback and calibration resistors of one material, and each
+       pin's load equal in every range and CAL state (dummy units to MID).
+     - open: every row with CAL at 0; the ratio rows; pm_servo and the
+       ratio's mismatch rows rerun
+   * - R3
+     - d_cal follows the bridge arms at a weight of a third for 1 kohm arms,
+       so with the bench's rhigh arms it moves -7.3% at 125 C and +5.8% at
+       -40 C.
+     - medium
+     - The calibration rows run with a bench bridge of fixed arms, and the
+       datasheet gives the arms' weight.
+     - open: d_cal rows with fixed arms
+   * - R4
+     - A 2.4 Mohm rppd string for range x lags 9.3 deg at 50 kHz into a
+       virtual ground, so the step's reading moves 0.28% a degree of the
+       channel's residual phase and about 6% over the trim's span.
+     - medium
+     - T networks of equal units with the same transresistance, about
+       0.15 deg of lag, and rows on the step's phase and on d_cal against the
+       trim code.
+     - open: a step phase row; d_cal over the trim codes
+   * - R5
+     - The CPU cut comes before the calibration rows and every leaf's
+       extraction, which will add to the sign-off again.
+     - medium
+     - Every later step keeps CI within the cut's budget, the step is read
+       within the demod bench's own 0% FS hold, and the calibrated reading
+       over the whole range is a record on the model.
+     - open: CI time at every landing

@@ -137,9 +137,11 @@ Filter amplifier offset of 0.45 to 0.51 mV sigma
 Filter amplifier's Miller capacitor over the largest MIM
    The 25 pF was one cap_cmim of 129 um by 129 um (16,641 um2), but the kit's
    rules allow at most 5625 um2 for one MIM device (MIM.g in the kit's full
-   KLayout deck). The sign-off DRC run does not check that rule, so the drawn
-   capacitor would have passed it. The capacitor is now four units of 57.9 um
-   by 71.8 um in parallel, 24.98 pF in the kit's model as before.
+   KLayout deck). The capacitor is now four units of 57.9 um by 71.8 um in
+   parallel, 24.98 pF in the kit's model as before. We first took the sign-off
+   DRC run to leave MIM.g out and measured it ourselves, but signoff's drc runs
+   the kit's extra rules beside the main deck, and they apply MIM.g (design
+   review, G7). The own MIM.g and LU.b checks repeated signoff's and are gone.
 
 Core (atten, lshift, gilbert)
 -----------------------------
