@@ -4,7 +4,7 @@
 .include netlist/kindemod.spice
 .include benches/fixture.spice
 
-.param rng=1 rng1=0 rng0=0 code=0 fs=0.005 hold=2.6m lead=0.6m
+.param rng=1 rng1=0 rng0=0 code=0 fs=0.005 hold=0.4m lead=0.2m
 .option method=gear reltol=1e-4
 
 vdd vdd 0 {vdd}
@@ -12,6 +12,9 @@ vrange rngs 0 {vdd*rng}
 rrange rngs range 1k
 
 * imbalance steps: -110, -75, -37.5, 0, 37.5, 75, 110 % FS, reversed in range lo
+* Holds end well before the filter has settled, because the post script
+* extrapolates each step's settled reading from its approach. The first step
+* also holds the excitation window, 0.2 to 0.6 ms.
 vd dctl 0 pwl(0 {-1.10*fs*(2*rng-1)}
 + {lead+1*hold} {-1.10*fs*(2*rng-1)} {lead+1*hold+1u} {-0.75*fs*(2*rng-1)}
 + {lead+2*hold} {-0.75*fs*(2*rng-1)} {lead+2*hold+1u} {-0.375*fs*(2*rng-1)}
@@ -34,7 +37,7 @@ set wr_vecnames
 set wr_singlescale
 save out ref xfix.ep xfix.en
 
-tran 0.4u 18.8m 0 0.4u
+tran 0.4u 3.0m 0 0.4u
 let reading = v(out) - v(ref)
 wrdata demod_hi.dat reading
 
@@ -47,7 +50,7 @@ print excitation_v
 alterparam rng=0
 alterparam fs=0.02
 reset
-tran 0.4u 18.8m 0 0.4u
+tran 0.4u 3.0m 0 0.4u
 let reading = v(out) - v(ref)
 wrdata demod_lo.dat reading
 
@@ -57,7 +60,7 @@ alterparam rng1=1
 alterparam rng0=1
 alterparam fs=0.00125
 reset
-tran 0.4u 18.8m 0 0.4u
+tran 0.4u 3.0m 0 0.4u
 let reading = v(out) - v(ref)
 wrdata demod_x.dat reading
 .endc

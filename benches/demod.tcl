@@ -1,25 +1,32 @@
-# demod post: cycle-averaged readings, fit, nonlinearity, ratio, span
+# demod post: settled readings from each step's approach, fit, nonlinearity, ratio, span
 lappend auto_path [file join [pwd] lib]
 package require kdmeas
 
 set period 20e-6
-set lead 0.6e-3
-set hold 2.6e-3
+set lead 0.2e-3
+set hold 0.4e-3
+set cycles 5
 # step order of ranges hi and x; range lo runs it reversed
 set fractions {-1.10 -0.75 -0.375 0 0.375 0.75 1.10}
 
-# settled reading at the end of each step, last ten carrier cycles
-proc step_readings {path} {
-    global period lead hold fractions
+# Settled reading of each step, from three back-to-back windows of five
+# carrier cycles at the end of its hold. The filter's single slow pole is
+# fitted over the whole range, and each step's approach is extrapolated with it.
+proc step_readings {path range} {
+    global period lead hold cycles fractions
     set table [kdmeas::read_table $path]
     set times [kdmeas::column $table time]
     set values [kdmeas::column $table reading]
-    set result {}
+
+    set approaches {}
     for {set step 1} {$step <= [llength $fractions]} {incr step} {
         set t_end [expr {$lead + $step * $hold}]
-        lappend result [kdmeas::cycle_average $times $values $t_end $period 10]
+        lappend approaches [kdmeas::approach $times $values $t_end $period $cycles]
     }
-    return $result
+    set ratio [kdmeas::pole_ratio $approaches]
+    puts [format "tau_%s_ms = %.4f" $range [expr {-$cycles * $period / log($ratio) * 1e3}]]
+
+    return [lmap means $approaches {kdmeas::pole_final $means $ratio}]
 }
 
 set dir $env(SIGNOFF_DIR)
@@ -27,7 +34,7 @@ foreach range {hi lo x} direction {1 -1 1} fs {0.005 0.02 0.00125} {
     set inner_x {}
     set inner_y {}
     set outer {}
-    foreach fraction $fractions reading [step_readings [file join $dir demod_$range.dat]] {
+    foreach fraction $fractions reading [step_readings [file join $dir demod_$range.dat] $range] {
         set signed [expr {$direction * $fraction}]
         puts [format "reading_%s_%+.1f = %.6f" $range [expr {100 * $signed}] $reading]
         if {abs($signed) <= 0.75} {

@@ -16,14 +16,22 @@ proc write_reading {path stop body} {
     close $channel
 }
 
-# first-order approach to the target of the step under way, plus 2fc ripple
+# a single pole driven through the targets in turn from 0, each step starting
+# where the last one left off, plus 2fc ripple
 proc staircase {t lead hold targets tau} {
-    set step [expr {$t < $lead + $hold ? 0 : min(int(($t - $lead) / $hold), [llength $targets] - 1)}]
-    set start [expr {$step == 0 ? 0.0 : $lead + $step * $hold}]
-    set before [expr {$step == 0 ? 0.0 : [lindex $targets $step-1]}]
-    set target [lindex $targets $step]
-    return [expr {$target + ($before - $target) * exp(-($t - $start) / $tau) \
-        + 0.01 * sin(2 * $::pi * 1e5 * $t)}]
+    set value [expr {0.01 * sin(2 * $::pi * 1e5 * $t)}]
+    set before 0.0
+    set step 0
+    foreach target $targets {
+        set start [expr {$step == 0 ? 0.0 : $lead + $step * $hold}]
+        if {$t < $start} {
+            break
+        }
+        set value [expr {$value + ($target - $before) * (1 - exp(-($t - $start) / $tau))}]
+        set before $target
+        incr step
+    }
+    return $value
 }
 
 # run a post script on a run folder: exit code and "name = value" figures
@@ -54,16 +62,16 @@ set lo_targets {}
 foreach fraction {1.10 0.75 0.375 0 -0.375 -0.75 -1.10} {
     lappend lo_targets [expr {36.5 * $fraction * 0.02}]
 }
-write_reading [file join $demod_dir demod_hi.dat] 18.8e-3 \
-    "staircase \$t 0.6e-3 2.6e-3 [list $hi_targets] 2e-4"
-write_reading [file join $demod_dir demod_lo.dat] 18.8e-3 \
-    "staircase \$t 0.6e-3 2.6e-3 [list $lo_targets] 2e-4"
+write_reading [file join $demod_dir demod_hi.dat] 3.0e-3 \
+    "staircase \$t 0.2e-3 0.4e-3 [list $hi_targets] 3e-4"
+write_reading [file join $demod_dir demod_lo.dat] 3.0e-3 \
+    "staircase \$t 0.2e-3 0.4e-3 [list $lo_targets] 3e-4"
 set x_targets {}
 foreach fraction {-1.10 -0.75 -0.375 0 0.375 0.75 1.10} {
     lappend x_targets [expr {4.2 * 146.0 * $fraction * 0.00125}]
 }
-write_reading [file join $demod_dir demod_x.dat] 18.8e-3 \
-    "staircase \$t 0.6e-3 2.6e-3 [list $x_targets] 2e-4"
+write_reading [file join $demod_dir demod_x.dat] 3.0e-3 \
+    "staircase \$t 0.2e-3 0.4e-3 [list $x_targets] 3e-4"
 
 test demod-1 {known slopes, bump and clipping} -body {
     lassign [run_post demod.tcl $demod_dir] status figures
@@ -77,8 +85,9 @@ test demod-1 {known slopes, bump and clipping} -body {
     list $status [near $nl_hi 0.8 0.01] [near $nl_lo 0.0 0.01] [near $ratio 4.0 0.001] \
         [near $span 1.095 0.001] [near [dict get $figures edge_dev_pct] $edge 0.05] \
         [near [dict get $figures nl_x_pct] 0.0 0.01] [near [dict get $figures ratio_x] 4.2 0.001] \
-        [near [dict get $figures span_x_v] [expr {4.2 * 1.095 / 4}] 0.001]
-} -result {0 1 1 1 1 1 1 1 1}
+        [near [dict get $figures span_x_v] [expr {4.2 * 1.095 / 4}] 0.001] \
+        [near [dict get $figures tau_hi_ms] 0.3 0.001] [near [dict get $figures tau_x_ms] 0.3 0.001]
+} -result {0 1 1 1 1 1 1 1 1 1 1}
 
 test demod-2 {a missing range fails} -body {
     set dir [makeDirectory demod_half]
@@ -95,7 +104,28 @@ test demod-4 {a missing range x fails} -body {
 test demod-3 {a cut-off table fails} -body {
     set dir [makeDirectory demod_short]
     file copy -force [file join $demod_dir demod_lo.dat] [file join $demod_dir demod_x.dat] $dir
-    write_reading [file join $dir demod_hi.dat] 10e-3 {expr {0.1}}
+    write_reading [file join $dir demod_hi.dat] 2.0e-3 \
+        "staircase \$t 0.2e-3 0.4e-3 [list $hi_targets] 3e-4"
+    lindex [run_post demod.tcl $dir] 0
+} -result 1
+
+test demod-5 {a reading that runs away is no settling pole and fails} -body {
+    set dir [makeDirectory demod_runaway]
+    file copy -force [file join $demod_dir demod_hi.dat] [file join $demod_dir demod_x.dat] $dir
+    write_reading [file join $dir demod_lo.dat] 3.0e-3 {expr {0.01 * exp($t / 3e-4)}}
+    lassign [run_post demod.tcl $dir] status - output
+    list $status [string match "*not a settling single pole*" $output]
+} -result {1 1}
+
+test demod-6 {a garbled table fails} -body {
+    set dir [makeDirectory demod_garbled]
+    file copy -force [file join $demod_dir demod_hi.dat] [file join $demod_dir demod_lo.dat] $dir
+    set channel [open [file join $demod_dir demod_x.dat] r]
+    set text [read $channel]
+    close $channel
+    set channel [open [file join $dir demod_x.dat] w]
+    puts -nonewline $channel [string map {e-04 e-0q} $text]
+    close $channel
     lindex [run_post demod.tcl $dir] 0
 } -result 1
 
