@@ -50,8 +50,11 @@ pending:
 sim: layout extracted model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# demodulated transfer curve at tt in the three ranges, plotted under build/demo
-demo: tools-plot layout extracted model
+# Demodulated transfer curve at tt in the three ranges, plotted under build/demo.
+# Only the channel's inputs are built, side by side.
+demo:
+	@$(MAKE) --no-print-directory -j4 tools-plot model $(foreach block,$(DRAWN),build/$(block)/$(block).gds) \
+		build/extracted/core_merged.spice build/extracted/lpfamp_merged.spice
 	signoff sim $(CONFIG) demod --corner tt --out build/demo
 	tclsh doc/plot_demod.tcl build/demo/spec/demod/tt build/demo/demod_tt.png
 
@@ -197,17 +200,20 @@ build/lpfnet/lpfnet.gds: layout/lpfnet.tcl layout/draw.tcl
 # The core's two extractions, each with the quad wells' capacitance to the substrate
 # added: with wire resistance for the core's own configuration, and capacitance only
 # with the parallel fingers merged for the channel. signoff writes both to
-# build/extracted/core.spice, so they run in turn.
+# build/extracted/core.spice, so the rc one waits for the merged one.
 extracted: build/extracted/core_rc.spice build/extracted/core_merged.spice build/extracted/lpfamp_merged.spice
 
-build/extracted/core_rc.spice build/extracted/core_merged.spice &: build/core/core.gds \
-		layout/merge_fingers.tcl layout/well_caps.tcl signoff/core.toml signoff/kindemod.toml \
-		netlist/core.spice netlist/atten.spice netlist/lshift.spice netlist/gilbert.spice
-	signoff extract -D netlist= signoff/core.toml core
-	tclsh layout/well_caps.tcl build/extracted/core.spice build/core/core_wells.txt build/extracted/core_rc.spice
+build/extracted/core_merged.spice: build/core/core.gds layout/merge_fingers.tcl layout/well_caps.tcl \
+		signoff/kindemod.toml netlist/core.spice netlist/atten.spice netlist/lshift.spice netlist/gilbert.spice
 	signoff extract -D netlist= signoff/kindemod.toml core
 	tclsh layout/merge_fingers.tcl build/extracted/core.spice build/extracted/core_fingers.spice
-	tclsh layout/well_caps.tcl build/extracted/core_fingers.spice build/core/core_wells.txt build/extracted/core_merged.spice
+	tclsh layout/well_caps.tcl build/extracted/core_fingers.spice build/core/core_wells.txt $@
+
+build/extracted/core_rc.spice: build/core/core.gds layout/well_caps.tcl signoff/core.toml \
+		netlist/core.spice netlist/atten.spice netlist/lshift.spice netlist/gilbert.spice \
+		| build/extracted/core_merged.spice
+	signoff extract -D netlist= signoff/core.toml core
+	tclsh layout/well_caps.tcl build/extracted/core.spice build/core/core_wells.txt $@
 
 # the filter amplifier's extraction with its parallel fingers merged, for the channel
 build/extracted/lpfamp_merged.spice: build/lpfamp/lpfamp.gds layout/merge_fingers.tcl signoff/lpf.toml netlist/lpfamp.spice
