@@ -11,11 +11,13 @@ set wr_vecnames
 set wr_singlescale
 save gp gn
 
-* one run per step; the post script averages the last four carrier cycles
+* One run per step, 5 us of start-up and then one carrier cycle for the post
+* script to average. After 5 us that cycle's mean was within 2e-9 of the mean
+* of cycles two to five at every corner (389b361, coretran, 100 us runs).
 foreach fraction -0.75 -0.375 0 0.375 0.75
   alterparam frac = $fraction
   reset
-  tran 20n 100u 0 20n
+  tran 20n 25u 0 20n
   let output = v(gp) - v(gn)
   wrdata coretran_$fraction output
 end

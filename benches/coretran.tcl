@@ -3,6 +3,7 @@ lappend auto_path [file join [pwd] lib]
 package require kdmeas
 
 set period 20e-6
+set run_end 25e-6
 set full_scale 0.2
 set fractions {-0.75 -0.375 0 0.375 0.75}
 
@@ -12,7 +13,7 @@ foreach fraction $fractions {
     set table [kdmeas::read_table [file join $env(SIGNOFF_DIR) coretran_$fraction]]
     lappend inputs [expr {$fraction * $full_scale}]
     lappend means [kdmeas::cycle_average [kdmeas::column $table time] \
-        [kdmeas::column $table output] 100e-6 $period 4]
+        [kdmeas::column $table output] $run_end $period 1]
 }
 
 set fit [kdmeas::linfit $inputs $means]

@@ -278,7 +278,7 @@ test coretran-1 {known gain and nonlinearity} -body {
     set dir [makeDirectory coretran_run]
     foreach fraction {-0.75 -0.375 0 0.375 0.75} {
         set level [expr {0.25 * $fraction * 0.2 + ($fraction == 0 ? 1e-3 : 0.0)}]
-        write_columns [file join $dir coretran_$fraction] {output} [span 0 100e-6 20e-9] \
+        write_columns [file join $dir coretran_$fraction] {output} [span 0 25e-6 20e-9] \
             "list \[expr {$level + 0.02 * sin(2 * \$::pi * 1e5 * \$t)}\]"
     }
     lassign [run_post coretran.tcl $dir] status figures
@@ -289,6 +289,15 @@ test coretran-1 {known gain and nonlinearity} -body {
 
 test coretran-2 {a missing step fails} -body {
     set dir [makeDirectory coretran_missing]
+    lindex [run_post coretran.tcl $dir] 0
+} -result 1
+
+test coretran-3 {a run shorter than its start-up and one cycle fails} -body {
+    set dir [makeDirectory coretran_short]
+    foreach fraction {-0.75 -0.375 0 0.375 0.75} {
+        write_columns [file join $dir coretran_$fraction] {output} [span 0 20e-6 20e-9] \
+            "list \[expr {0.05 * $fraction}\]"
+    }
     lindex [run_post coretran.tcl $dir] 0
 } -result 1
 
