@@ -4,7 +4,7 @@
 .include netlist/kindemod.spice
 .include benches/fixture.spice
 
-.param rng=1 rng1=0 rng0=0 code=0 fs=0.005 tstep=0.5m
+.param rng=1 rng1=0 rng0=0 code=0 fs=0.005 tstep=0.1m
 .option method=gear reltol=1e-4
 
 vdd vdd 0 {vdd}
@@ -26,14 +26,18 @@ set wr_vecnames
 set wr_singlescale
 save out ref
 
-tran 0.4u 4.5m 0 0.4u
+* The balanced operating point is already the settled reading (flat from the
+* first carrier cycle in 389b361, settle, ss_cold), so the step comes after
+* five cycles. The runs end 2 ms after it, at the settling row's limit, and
+* the post script takes each final value from a single-pole fit.
+tran 0.4u 2.1m 0 0.4u
 let reading = v(out) - v(ref)
 wrdata settle_hi.dat reading
 
 alterparam rng=0
 alterparam fs=0.02
 reset
-tran 0.4u 4.5m 0 0.4u
+tran 0.4u 2.1m 0 0.4u
 let reading = v(out) - v(ref)
 wrdata settle_lo.dat reading
 
@@ -42,7 +46,7 @@ alterparam rng1=1
 alterparam rng0=1
 alterparam fs=0.00125
 reset
-tran 0.4u 4.5m 0 0.4u
+tran 0.4u 2.1m 0 0.4u
 let reading = v(out) - v(ref)
 wrdata settle_x.dat reading
 .endc

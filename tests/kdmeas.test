@@ -189,6 +189,44 @@ test settle_time-3 {zero final value fails} -body {
     kdmeas::settle_time {0 1 2} {1 0 0} 0 0 0.01
 } -returnCodes error -match glob -result {*final value is zero*}
 
+# a pole of 0.2 ms from 0.1 ms on, with ripple at twice the 50 kHz carrier
+proc settling_wave {start final} {
+    wave [format {expr {$t < 1e-4 ? %s : %s + (%s - %s) * exp(-($t - 1e-4) / 2e-4) + 0.05 * sin(2 * acos(-1) * 1e5 * $t)}} \
+        $start $final $start $final] 40000 2e-3
+}
+
+test mean_settling-1 {rising step: tau ln 100, late by at most one period} -body {
+    lassign [settling_wave 0 0.8] times values
+    set settle [kdmeas::mean_settling $times $values 1e-4 2e-3 2e-5 0.8 0.01]
+    list [expr {$settle >= 2e-4 * log(100)}] [expr {$settle < 2e-4 * log(100) + 2e-5}]
+} -result {1 1}
+
+test mean_settling-2 {falling step of a quarter: tau ln 300} -body {
+    lassign [settling_wave 0.8 0.2] times values
+    set settle [kdmeas::mean_settling $times $values 1e-4 2e-3 2e-5 0.2 0.01]
+    list [expr {$settle >= 2e-4 * log(300)}] [expr {$settle < 2e-4 * log(300) + 2e-5}]
+} -result {1 1}
+
+test mean_settling-3 {periods after t_end are left out} -body {
+    lassign [wave {expr {$t < 1e-4 ? 0.0 : $t < 1.5e-3 ? 0.8 - 0.8 * exp(-($t - 1e-4) / 2e-4) : 0.0}} 40000 2e-3] times values
+    set settle [kdmeas::mean_settling $times $values 1e-4 1.5e-3 2e-5 0.8 0.01]
+    list [expr {$settle >= 2e-4 * log(100)}] [expr {$settle < 2e-4 * log(100) + 2e-5}]
+} -result {1 1}
+
+test mean_settling-4 {a waveform that ends before t_end fails} -body {
+    lassign [settling_wave 0 0.8] times values
+    kdmeas::mean_settling $times $values 1e-4 2.1e-3 2e-5 0.8 0.01
+} -returnCodes error -match glob -result {*ends at 0.002 s, before 2.1e-3 s}
+
+test mean_settling-5 {a reading outside the band at t_end fails} -body {
+    lassign [settling_wave 0 0.8] times values
+    kdmeas::mean_settling $times $values 1e-4 2e-3 2e-5 0.9 0.01
+} -returnCodes error -match glob -result {*ends outside the band*}
+
+test mean_settling-6 {a garbled time axis fails} -body {
+    kdmeas::mean_settling {0 1e-5 bad 3e-5} {0 1 1 1} 0 3e-5 1e-5 1 0.01
+} -returnCodes error -match glob -result {*not ascending*}
+
 test worst-1 {largest in either order} -body {
     list [kdmeas::worst {3.5 1.25}] [kdmeas::worst {1.25 3.5}] [kdmeas::worst {-5 -1}]
 } -result {3.5 3.5 -1}

@@ -99,28 +99,40 @@ test demod-3 {a cut-off table fails} -body {
     lindex [run_post demod.tcl $dir] 0
 } -result 1
 
-# settle: tau 0.3 ms in range hi, 0.15 ms in range lo, 0.2 ms in range x, step at 0.5 ms
+# settle: tau 0.3 ms in every range, step at 0.1 ms, 2 ms of it, ends 0.73, 0.18 and -0.73 V
 set settle_dir [makeDirectory settle_run]
-foreach range {hi lo x} tau {3e-4 1.5e-4 2e-4} {
-    write_reading [file join $settle_dir settle_$range.dat] 4.5e-3 \
-        "expr {\$t < 0.5e-3 ? 0.0 : 0.73 * (1 - exp(-(\$t - 0.5e-3) / $tau)) + 0.01 * sin(2 * \$::pi * 1e5 * \$t)}"
+foreach range {hi lo x} level {0.73 0.18 -0.73} {
+    write_reading [file join $settle_dir settle_$range.dat] 2.1e-3 \
+        "expr {\$t < 0.1e-3 ? 0.0 : $level * (1 - exp(-(\$t - 0.1e-3) / 3e-4)) + 0.01 * sin(2 * \$::pi * 1e5 * \$t)}"
 }
 
-test settle-1 {1% in tau ln 100, plus at most one period of averaging} -body {
+test settle-1 {finals from the pooled pole, 1% in tau ln 100 plus at most one period} -body {
     lassign [run_post settle.tcl $settle_dir] status figures
-    set t_hi [dict get $figures t_hi_ms]
-    set t_lo [dict get $figures t_lo_ms]
-    set t_x [dict get $figures t_x_ms]
-    list $status [expr {$t_hi > 0.3 * log(100) && $t_hi < 0.3 * log(100) + 0.025}] \
-        [expr {$t_lo > 0.15 * log(100) && $t_lo < 0.15 * log(100) + 0.025}] \
-        [expr {$t_x > 0.2 * log(100) && $t_x < 0.2 * log(100) + 0.025}]
-} -result {0 1 1 1}
+    set low [expr {0.3 * log(100)}]
+    set results [list $status [near [dict get $figures final_hi_v] 0.73 1e-4] \
+        [near [dict get $figures final_lo_v] 0.18 1e-4] [near [dict get $figures final_x_v] -0.73 1e-4]]
+    foreach range {hi lo x} {
+        set t [dict get $figures t_${range}_ms]
+        lappend results [expr {$t >= $low && $t < $low + 0.02}]
+    }
+    set results
+} -result {0 1 1 1 1 1 1}
 
 test settle-2 {a reading that never settles fails} -body {
     set dir [makeDirectory settle_ramp]
     foreach range {hi lo x} {
-        write_reading [file join $dir settle_$range.dat] 4.5e-3 {expr {$t < 0.5e-3 ? 0.0 : 100 * ($t - 0.5e-3)}}
+        write_reading [file join $dir settle_$range.dat] 2.1e-3 {expr {$t < 0.1e-3 ? 0.0 : 100 * ($t - 0.1e-3)}}
     }
+    lindex [run_post settle.tcl $dir] 0
+} -result 1
+
+test settle-3 {a run cut short fails} -body {
+    set dir [makeDirectory settle_short]
+    foreach range {hi lo x} {
+        file copy [file join $settle_dir settle_$range.dat] [file join $dir settle_$range.dat]
+    }
+    write_reading [file join $dir settle_lo.dat] 1.8e-3 \
+        {expr {$t < 0.1e-3 ? 0.0 : 0.18 * (1 - exp(-($t - 0.1e-3) / 3e-4))}}
     lindex [run_post settle.tcl $dir] 0
 } -result 1
 

@@ -6,7 +6,7 @@ package provide kdmeas 1.0
 namespace eval kdmeas {
     namespace export read_text read_table column cycle_average cycle_means linfit \
         nonlinearity_pct last_exit settle_time worst least read_loop phase_margin \
-        read_noise_parts quadrature nearest step_settling approach pole_ratio pole_final
+        read_noise_parts quadrature nearest step_settling mean_settling approach pole_ratio pole_final
 }
 
 # a whole text file, or an error that names what was missing
@@ -308,6 +308,24 @@ proc kdmeas::settle_time {times values t_step final band} {
     set exit [last_exit $kept_times $kept_values \
         [expr {$final - $half}] [expr {$final + $half}]]
     return [expr {max(0.0, $exit - $t_step)}]
+}
+
+# Settling after t_step of the per-period means, on the periods that end by
+# t_end, to within a relative band of a final value given
+proc kdmeas::mean_settling {times values t_step t_end period final band} {
+    CheckWave $times $values
+    if {[lindex $times end] < $t_end * (1 - 1e-9)} {
+        error "kdmeas: waveform ends at [lindex $times end] s, before $t_end s"
+    }
+    set kept_times {}
+    set kept_means {}
+    foreach {t mean} [cycle_means $times $values 0 $period] {
+        if {$t <= $t_end * (1 + 1e-9)} {
+            lappend kept_times $t
+            lappend kept_means $mean
+        }
+    }
+    return [settle_time $kept_times $kept_means $t_step $final $band]
 }
 
 # A reading's settling after t_step from a wrdata table of time and reading:
