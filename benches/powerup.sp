@@ -32,7 +32,10 @@ set wr_vecnames
 set wr_singlescale
 save out ref
 
-tran 0.4u 10m 0 0.4u
+* The final value is the mean of the last ten cycles before 3 ms, which was
+* within 0.006% of a 10 ms run's (389b361, powerup, ss_cold). A single-pole
+* fit does not serve here, because the servo adds a slower part of its own.
+tran 0.4u 3m 0 0.4u
 let reading = v(out) - v(ref)
 wrdata powerup.dat reading
 .endc

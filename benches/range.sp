@@ -4,7 +4,7 @@
 .include netlist/kindemod.spice
 .include benches/fixture.spice
 
-.param fs=0.005 tdown=2.5m tup=6.5m part=0
+.param fs=0.005 tdown=2m tup=4m part=0
 .option method=gear reltol=1e-4
 
 * part 0 switches RANGE at +75% of range hi's FS, part 1 switches RNG1 and RNG0
@@ -31,14 +31,16 @@ set wr_vecnames
 set wr_singlescale
 save out ref
 
-tran 0.4u 10.5m 0 0.4u
+* 2 ms before the first switch and after each, the range-change row's limit;
+* the post script takes each segment's final value from a single-pole fit
+tran 0.4u 6m 0 0.4u
 let reading = v(out) - v(ref)
 wrdata range.dat reading
 
 alterparam part=1
 alterparam fs=0.00125
 reset
-tran 0.4u 10.5m 0 0.4u
+tran 0.4u 6m 0 0.4u
 let reading = v(out) - v(ref)
 wrdata range_x.dat reading
 .endc

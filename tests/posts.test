@@ -136,30 +136,38 @@ test settle-3 {a run cut short fails} -body {
     lindex [run_post settle.tcl $dir] 0
 } -result 1
 
-# powerup: 0.72 V reached with tau 1 ms after the 10 us ramp, with and without
-# a slow second part that sets the settling instead
-foreach {order slow} {1 0.0 2 0.02} {
+# powerup: 0.72 V reached with tau 0.3 ms after the 10 us ramp, with and without
+# a slower second part of tau 0.6 ms that sets the settling instead
+foreach {order slow} {1 0.0 2 0.1} {
     test powerup-$order "settling from the ramp, second part $slow" -body {
         set dir [makeDirectory powerup_run$order]
-        write_reading [file join $dir powerup.dat] 10e-3 \
-            "expr {0.72 * (1 - exp(-\$t / 1e-3)) - $slow * exp(-\$t / 2e-3) + 0.01 * sin(2 * \$::pi * 1e5 * \$t)}"
+        write_reading [file join $dir powerup.dat] 3e-3 \
+            "expr {0.72 * (1 - exp(-\$t / 3e-4)) - $slow * exp(-\$t / 6e-4) + 0.01 * sin(2 * \$::pi * 1e5 * \$t)}"
         lassign [run_post powerup.tcl $dir] status figures
         set t [dict get $figures t_powerup_ms]
-        # where the error 0.72 exp(-t/1 ms) + slow exp(-t/2 ms) falls to 1% of 0.72 V
+        # where the reading comes within 1% of the final value printed, the
+        # mean from 2.8 to 3 ms
+        set final [dict get $figures final_x_v]
         set low 0.0
-        set high 20.0
+        set high 3.0
         for {set i 0} {$i < 60} {incr i} {
             set mid [expr {($low + $high) / 2}]
-            if {0.72 * exp(-$mid) + $slow * exp(-$mid / 2) > 0.0072} {
+            if {$final - 0.72 * (1 - exp(-$mid / 0.3)) + $slow * exp(-$mid / 0.6) > 0.01 * $final} {
                 set low $mid
             } else {
                 set high $mid
             }
         }
         set expected [expr {$low - 0.01}]
-        list $status [near [dict get $figures final_x_v] 0.72 0.002] [expr {$t > $expected - 0.15 && $t < $expected + 0.15}]
+        list $status [near $final [expr {0.72 - 1.08 * (exp(-28 / 3.0) - exp(-10)) - 3 * $slow * (exp(-14 / 3.0) - exp(-5))}] 1e-5] [expr {$t > $expected - 0.005 && $t < $expected + 0.025}]
     } -result {0 1 1}
 }
+
+test powerup-4 {a run cut short fails} -body {
+    set dir [makeDirectory powerup_short]
+    write_reading [file join $dir powerup.dat] 2.5e-3 {expr {0.72 * (1 - exp(-$t / 3e-4))}}
+    lindex [run_post powerup.tcl $dir] 0
+} -result 1
 
 test powerup-3 {a missing table fails} -body {
     lindex [run_post powerup.tcl [makeDirectory powerup_missing]] 0
@@ -401,44 +409,44 @@ test coreop-3 {a state with no tail current fails} -body {
     lindex [run_post coreop.tcl $dir] 0
 } -result 1
 
-# range: 0.55 V in range hi, 0.1375 V in range lo, first-order after each
-# switch; then 0.1375 V in range hi and 0.55 V in range x, 0.2 ms each way
-proc range_reading {dir tau_down tau_up} {
-    write_reading [file join $dir range.dat] 10.5e-3 "expr {(\$t < 2.5e-3 ? 0.55 : \$t < 6.5e-3 ? \
-        0.1375 + 0.4125 * exp(-(\$t - 2.5e-3) / $tau_down) : \
-        0.55 - 0.4125 * exp(-(\$t - 6.5e-3) / $tau_up)) + 0.01 * sin(2 * \$::pi * 1e5 * \$t)}"
-    write_reading [file join $dir range_x.dat] 10.5e-3 "expr {(\$t < 2.5e-3 ? 0.1375 : \$t < 6.5e-3 ? \
-        0.55 - 0.4125 * exp(-(\$t - 2.5e-3) / 2e-4) : \
-        0.1375 + 0.4125 * exp(-(\$t - 6.5e-3) / 2e-4)) + 0.01 * sin(2 * \$::pi * 1e5 * \$t)}"
+# range: a shared pole of 0.3 ms, switches at 2 and 4 ms, 6 ms runs. Order 1
+# goes 0.55 V, 0.1375 V and back, order 2 the other way round; range_x goes
+# 0.1375 V, 0.55 V and back.
+proc range_reading {dir held switched} {
+    set shape {expr {($t < 2e-3 ? %1$s : $t < 4e-3 ? %2$s + (%1$s - %2$s) * exp(-($t - 2e-3) / 3e-4) : \
+        %1$s + (%2$s - %1$s) * exp(-($t - 4e-3) / 3e-4)) + 0.01 * sin(2 * $::pi * 1e5 * $t)}}
+    write_reading [file join $dir range.dat] 6e-3 [format $shape $held $switched]
+    write_reading [file join $dir range_x.dat] 6e-3 [format $shape 0.1375 0.55]
 }
 
-# to 1%: tau ln(0.4125 / 0.001375) going down, tau ln(0.4125 / 0.0055) going up,
-# plus at most one period of averaging
-foreach {order tau_down tau_up} {1 3e-4 1.5e-4 2 1.5e-4 3e-4} {
-    test range-$order "settling after each switch, slower switch $order" -body {
+# to 1% of the final: tau ln(0.4125 / 0.001375) toward 0.1375 V, tau ln(0.4125 / 0.0055)
+# toward 0.55 V, plus at most one period of averaging
+foreach {order held switched} {1 0.55 0.1375 2 0.1375 0.55} {
+    test range-$order "settling after each switch, order $order" -body {
         set dir [makeDirectory range_run$order]
-        range_reading $dir $tau_down $tau_up
+        range_reading $dir $held $switched
         lassign [run_post range.tcl $dir] status figures
-        set down [expr {1e3 * $tau_down * log(300)}]
-        set up [expr {1e3 * $tau_up * log(75)}]
-        set t_down [dict get $figures t_to_lo_ms]
-        set t_up [dict get $figures t_from_lo_ms]
-        set to_x [expr {1e3 * 2e-4 * log(75)}]
-        set from_x [expr {1e3 * 2e-4 * log(300)}]
-        list $status [expr {$t_down >= $down && $t_down < $down + 0.025}] \
-            [expr {$t_up >= $up && $t_up < $up + 0.025}] \
-            [expr {[dict get $figures t_switch_ms] == max($t_down, $t_up)}] \
-            [near [dict get $figures ratio_switched] 4.0 0.001] \
+        set down [expr {0.3 * log(300)}]
+        set up [expr {0.3 * log(75)}]
+        set t_to [dict get $figures t_to_lo_ms]
+        set t_from [dict get $figures t_from_lo_ms]
+        set expect_to [expr {$held > $switched ? $down : $up}]
+        set expect_from [expr {$held > $switched ? $up : $down}]
+        list $status [expr {$t_to >= $expect_to && $t_to < $expect_to + 0.02}] \
+            [expr {$t_from >= $expect_from && $t_from < $expect_from + 0.02}] \
+            [expr {[dict get $figures t_switch_ms] == max($t_to, $t_from, [dict get $figures t_to_x_ms], [dict get $figures t_from_x_ms])}] \
+            [near [dict get $figures final_to_lo_v] $switched 1e-4] \
+            [near [dict get $figures ratio_switched] [expr {$held / $switched}] 1e-3] \
             [near [dict get $figures ratio_x_switched] 4.0 0.001] \
-            [expr {[dict get $figures t_to_x_ms] >= $to_x && [dict get $figures t_to_x_ms] < $to_x + 0.025}] \
-            [expr {[dict get $figures t_from_x_ms] >= $from_x && [dict get $figures t_from_x_ms] < $from_x + 0.025}]
-    } -result {0 1 1 1 1 1 1 1}
+            [expr {[dict get $figures t_to_x_ms] >= $up && [dict get $figures t_to_x_ms] < $up + 0.02}] \
+            [expr {[dict get $figures t_from_x_ms] >= $down && [dict get $figures t_from_x_ms] < $down + 0.02}]
+    } -result {0 1 1 1 1 1 1 1 1}
 }
 
 test range-3 {a run cut short fails} -body {
     set dir [makeDirectory range_short]
-    range_reading $dir 3e-4 3e-4
-    write_reading [file join $dir range.dat] 8e-3 {expr {0.55}}
+    range_reading $dir 0.55 0.1375
+    write_reading [file join $dir range.dat] 5.5e-3 {expr {$t < 2e-3 ? 0.55 : 0.1375 + 0.4125 * exp(-($t - 2e-3) / 3e-4)}}
     lindex [run_post range.tcl $dir] 0
 } -result 1
 
@@ -448,14 +456,14 @@ test range-4 {a missing table fails} -body {
 
 test range-6 {a missing range-x table fails} -body {
     set dir [makeDirectory range_half]
-    range_reading $dir 3e-4 3e-4
+    range_reading $dir 0.55 0.1375
     file delete [file join $dir range_x.dat]
     lindex [run_post range.tcl $dir] 0
 } -result 1
 
 test range-5 {garbled table fails} -body {
     set dir [makeDirectory range_garbled]
-    range_reading $dir 3e-4 3e-4
+    range_reading $dir 0.55 0.1375
     file copy -force [file join $root tests cases table_garbled.dat] [file join $dir range.dat]
     lindex [run_post range.tcl $dir] 0
 } -result 1
