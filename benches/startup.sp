@@ -57,15 +57,16 @@ if $failed = 1
   quit 1
 end
 
-* fast and slow ramps, each followed by 60 us at full supply; the post script
-* finds the last exit from the band around this corner's conducting state
+* Fast and slow ramps, each followed by 30 us at full supply, where the post
+* script finds the last exit from the band around this corner's conducting
+* state. A bias that never settles then reads 30 us, over the 20 us row.
 set wr_vecnames
 set wr_singlescale
 foreach ramp 1e-6 1e-3
   alterparam tramp = $ramp
   reset
   save @n.xreplica.xib.nsg13_hv_nmos[ids] @n.xreplica.xpullup.nsg13_hv_nmos[ids] @n.xreplica.xinject.nsg13_hv_nmos[ids] vsup#branch
-  let tstop = $ramp + 60e-6
+  let tstop = $ramp + 30e-6
   * At 20 ns the fast ramp stopped on a step too small at ss_cold with the
   * extracted bias, so the largest step is 10 ns there.
   let tmax = $ramp/10000 + 10e-9

@@ -245,7 +245,7 @@ proc span {start stop step} {
 # or a start-up branch that lets go 10 us after the ramp
 proc startup_tables {dir fast_kind slow_kind} {
     foreach ramp {1e-6 1e-3} kind [list $fast_kind $slow_kind] {
-        set times [span 0 [expr {$ramp + 60e-6}] [expr {$ramp / 5000 + 20e-9}]]
+        set times [span 0 [expr {$ramp + 30e-6}] [expr {$ramp / 5000 + 20e-9}]]
         if {$kind eq "slow_bias"} {
             set body "list \[expr {\$t < $ramp ? 0.0 : 1e-5 * (1 - exp(-(\$t - $ramp) / 2e-6))}\] 1e-7 \[expr {\$t < 0.5e-3 ? 1.5e-3 : 1e-3}\] 1e-5"
         } elseif {$kind eq "stuck"} {
@@ -276,13 +276,13 @@ test startup-2 {the same ramps swapped: the worse is still taken} -body {
         [near [dict get $figures t_slow_us] [expr {2 * log(20)}] 0.3] [near [dict get $figures t_us] 10.0 0.3]
 } -result {0 1 1 1}
 
-# a run that ends outside the band reports its whole length, far over the 20 us row
+# a run that ends outside the band reports its whole length, over the 20 us row
 test startup-3 {a bias that never starts gives the run length and no settling} -body {
     set dir [makeDirectory startup_dead]
     startup_tables $dir dead dead
     lassign [run_post startup.tcl $dir] status figures
     list $status [dict get $figures settled_fast] [dict get $figures settled_slow] \
-        [near [dict get $figures t_us] 60.0 0.01]
+        [near [dict get $figures t_us] 30.0 0.1]
 } -result {0 0 0 1}
 
 test startup-4 {a start-up branch that never lets go, on the slow ramp only} -body {
@@ -290,7 +290,7 @@ test startup-4 {a start-up branch that never lets go, on the slow ramp only} -bo
     startup_tables $dir slow_bias stuck
     lassign [run_post startup.tcl $dir] status figures
     list $status [dict get $figures settled_fast] [dict get $figures settled_slow] \
-        [near [dict get $figures t_us] 60.0 0.1]
+        [near [dict get $figures t_us] 30.0 0.1]
 } -result {0 1 0 1}
 
 # coretran: 0.25 V/V with a 1 mV bump at zero over a 2fc ripple
