@@ -11,13 +11,13 @@ set wr_vecnames
 set wr_singlescale
 save gp gn
 
-* One run per step, 5 us of start-up and then one carrier cycle for the post
-* script to average. After 5 us that cycle's mean was within 2e-9 of the mean
-* of cycles two to five at every corner (389b361, coretran, 100 us runs).
+* One run per step, 2 us of start-up and then one carrier cycle for the post
+* script to average. From 2 us on that cycle's mean was within 0.13 uV of the
+* mean of cycles two to five at every corner (389b361, coretran, 100 us runs).
 foreach fraction -0.75 -0.375 0 0.375 0.75
   alterparam frac = $fraction
   reset
-  tran 20n 25u 0 20n
+  tran 20n 22u 0 20n
   let output = v(gp) - v(gn)
   wrdata coretran_$fraction output
 end

@@ -3,7 +3,7 @@ lappend auto_path [file join [pwd] lib]
 package require kdmeas
 
 set period 20e-6
-set run_end 25e-6
+set run_end 22e-6
 set full_scale 0.2
 set fractions {-0.75 -0.375 0 0.375 0.75}
 

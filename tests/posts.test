@@ -298,7 +298,7 @@ test coretran-1 {known gain and nonlinearity} -body {
     set dir [makeDirectory coretran_run]
     foreach fraction {-0.75 -0.375 0 0.375 0.75} {
         set level [expr {0.25 * $fraction * 0.2 + ($fraction == 0 ? 1e-3 : 0.0)}]
-        write_columns [file join $dir coretran_$fraction] {output} [span 0 25e-6 20e-9] \
+        write_columns [file join $dir coretran_$fraction] {output} [span 0 22e-6 20e-9] \
             "list \[expr {$level + 0.02 * sin(2 * \$::pi * 1e5 * \$t)}\]"
     }
     lassign [run_post coretran.tcl $dir] status figures
