@@ -6,8 +6,8 @@ set period 20e-6
 # switch times and the end of the segment that each one starts
 set switches {2e-3 4e-3 4e-3 6e-3}
 
-# Each final value comes from one pole fitted 1 ms after its switch, where
-# every corner still moves well above the solver's noise.
+# Each final value comes from one pole fitted 1 ms after its switch, while
+# every corner still moves by far more than the solver's noise.
 set fit_delay 1e-3
 
 # RANGE hi to lo and back, then RNG hi to x and back

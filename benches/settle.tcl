@@ -6,9 +6,9 @@ set period 20e-6
 set step 0.1e-3
 set run_end 2.1e-3
 
-# The final values come from one pole fitted 1 ms after the step, where every
-# corner still moves well above the solver's noise. By the end of the run the
-# fast corners have settled into that noise and give no ratio.
+# The final values come from one pole fitted 1 ms after the step, while every
+# corner still moves by far more than the solver's noise. Window means taken
+# 2.5 ms after the step gave a ratio of 1.38 at tt (389b361, settle).
 set fit_end [expr {$step + 1e-3}]
 
 set approaches {}
