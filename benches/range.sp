@@ -32,7 +32,7 @@ set wr_singlescale
 save out ref
 
 * The reading settles from the operating point for 2 ms before the first
-* switch, to within 0.2% of range hi's value at ss_cold (6e85fac, range).
+* switch, to within 0.2% of range hi's value at ss_cold (7637e73, range).
 * Each switch is then followed for 2 ms, the range-change row's limit, and the
 * post script takes each segment's final value from a single-pole fit.
 tran 0.4u 6m 0 0.4u

@@ -6,7 +6,7 @@ package provide kdmeas 1.0
 namespace eval kdmeas {
     namespace export read_text read_table column cycle_average cycle_means linfit \
         nonlinearity_pct last_exit settle_time worst least read_loop phase_margin \
-        read_noise_parts quadrature nearest step_settling mean_settling approach pole_ratio pole_final
+        read_noise_parts quadrature nearest mean_settling approach pole_ratio pole_final
 }
 
 # a whole text file, or an error that names what was missing
@@ -326,23 +326,6 @@ proc kdmeas::mean_settling {times values t_step t_end period final band} {
         }
     }
     return [settle_time $kept_times $kept_means $t_step $final $band]
-}
-
-# A reading's settling after t_step from a wrdata table of time and reading:
-# {final settle}, the final value over the last ten periods and the settling
-# of the per-period means to within a relative band of it
-proc kdmeas::step_settling {path t_step period band} {
-    set table [read_table $path]
-    set times [column $table time]
-    set values [column $table reading]
-    set final [cycle_average $times $values [lindex $times end] $period 10]
-    set mean_times {}
-    set means {}
-    foreach {t mean} [cycle_means $times $values 0 $period] {
-        lappend mean_times $t
-        lappend means $mean
-    }
-    return [list $final [settle_time $mean_times $means $t_step $final $band]]
 }
 
 # the largest of a list
