@@ -129,55 +129,75 @@ test demod-6 {a garbled table fails} -body {
     lindex [run_post demod.tcl $dir] 0
 } -result 1
 
-# settle: tau 0.3 ms in range hi, 0.15 ms in range lo, 0.2 ms in range x, step at 0.5 ms
+# settle: tau 0.3 ms in every range, step at 0.1 ms, 2 ms of it, ends 0.73, 0.18 and -0.73 V
 set settle_dir [makeDirectory settle_run]
-foreach range {hi lo x} tau {3e-4 1.5e-4 2e-4} {
-    write_reading [file join $settle_dir settle_$range.dat] 4.5e-3 \
-        "expr {\$t < 0.5e-3 ? 0.0 : 0.73 * (1 - exp(-(\$t - 0.5e-3) / $tau)) + 0.01 * sin(2 * \$::pi * 1e5 * \$t)}"
+foreach range {hi lo x} level {0.73 0.18 -0.73} {
+    write_reading [file join $settle_dir settle_$range.dat] 2.1e-3 \
+        "expr {\$t < 0.1e-3 ? 0.0 : $level * (1 - exp(-(\$t - 0.1e-3) / 3e-4)) + 0.01 * sin(2 * \$::pi * 1e5 * \$t)}"
 }
 
-test settle-1 {1% in tau ln 100, plus at most one period of averaging} -body {
+test settle-1 {finals from the pooled pole, 1% in tau ln 100 plus at most one period} -body {
     lassign [run_post settle.tcl $settle_dir] status figures
-    set t_hi [dict get $figures t_hi_ms]
-    set t_lo [dict get $figures t_lo_ms]
-    set t_x [dict get $figures t_x_ms]
-    list $status [expr {$t_hi > 0.3 * log(100) && $t_hi < 0.3 * log(100) + 0.025}] \
-        [expr {$t_lo > 0.15 * log(100) && $t_lo < 0.15 * log(100) + 0.025}] \
-        [expr {$t_x > 0.2 * log(100) && $t_x < 0.2 * log(100) + 0.025}]
-} -result {0 1 1 1}
+    set low [expr {0.3 * log(100)}]
+    set results [list $status [near [dict get $figures final_hi_v] 0.73 1e-4] \
+        [near [dict get $figures final_lo_v] 0.18 1e-4] [near [dict get $figures final_x_v] -0.73 1e-4]]
+    foreach range {hi lo x} {
+        set t [dict get $figures t_${range}_ms]
+        lappend results [expr {$t >= $low && $t < $low + 0.02}]
+    }
+    set results
+} -result {0 1 1 1 1 1 1}
 
 test settle-2 {a reading that never settles fails} -body {
     set dir [makeDirectory settle_ramp]
     foreach range {hi lo x} {
-        write_reading [file join $dir settle_$range.dat] 4.5e-3 {expr {$t < 0.5e-3 ? 0.0 : 100 * ($t - 0.5e-3)}}
+        write_reading [file join $dir settle_$range.dat] 2.1e-3 {expr {$t < 0.1e-3 ? 0.0 : 100 * ($t - 0.1e-3)}}
     }
     lindex [run_post settle.tcl $dir] 0
 } -result 1
 
-# powerup: 0.72 V reached with tau 1 ms after the 10 us ramp, with and without
-# a slow second part that sets the settling instead
-foreach {order slow} {1 0.0 2 0.02} {
+test settle-3 {a run cut short fails} -body {
+    set dir [makeDirectory settle_short]
+    foreach range {hi lo x} {
+        file copy [file join $settle_dir settle_$range.dat] [file join $dir settle_$range.dat]
+    }
+    write_reading [file join $dir settle_lo.dat] 1.8e-3 \
+        {expr {$t < 0.1e-3 ? 0.0 : 0.18 * (1 - exp(-($t - 0.1e-3) / 3e-4))}}
+    lindex [run_post settle.tcl $dir] 0
+} -result 1
+
+# powerup: 0.72 V reached with tau 0.3 ms after the 10 us ramp, with and without
+# a slower second part of tau 0.6 ms that sets the settling instead
+foreach {order slow} {1 0.0 2 0.1} {
     test powerup-$order "settling from the ramp, second part $slow" -body {
         set dir [makeDirectory powerup_run$order]
-        write_reading [file join $dir powerup.dat] 10e-3 \
-            "expr {0.72 * (1 - exp(-\$t / 1e-3)) - $slow * exp(-\$t / 2e-3) + 0.01 * sin(2 * \$::pi * 1e5 * \$t)}"
+        write_reading [file join $dir powerup.dat] 3e-3 \
+            "expr {0.72 * (1 - exp(-\$t / 3e-4)) - $slow * exp(-\$t / 6e-4) + 0.01 * sin(2 * \$::pi * 1e5 * \$t)}"
         lassign [run_post powerup.tcl $dir] status figures
         set t [dict get $figures t_powerup_ms]
-        # where the error 0.72 exp(-t/1 ms) + slow exp(-t/2 ms) falls to 1% of 0.72 V
+        # where the reading comes within 1% of the final value printed, the
+        # mean from 2.8 to 3 ms
+        set final [dict get $figures final_x_v]
         set low 0.0
-        set high 20.0
+        set high 3.0
         for {set i 0} {$i < 60} {incr i} {
             set mid [expr {($low + $high) / 2}]
-            if {0.72 * exp(-$mid) + $slow * exp(-$mid / 2) > 0.0072} {
+            if {$final - 0.72 * (1 - exp(-$mid / 0.3)) + $slow * exp(-$mid / 0.6) > 0.01 * $final} {
                 set low $mid
             } else {
                 set high $mid
             }
         }
         set expected [expr {$low - 0.01}]
-        list $status [near [dict get $figures final_x_v] 0.72 0.002] [expr {$t > $expected - 0.15 && $t < $expected + 0.15}]
+        list $status [near $final [expr {0.72 - 1.08 * (exp(-28 / 3.0) - exp(-10)) - 3 * $slow * (exp(-14 / 3.0) - exp(-5))}] 1e-5] [expr {$t > $expected - 0.005 && $t < $expected + 0.025}]
     } -result {0 1 1}
 }
+
+test powerup-4 {a run cut short fails} -body {
+    set dir [makeDirectory powerup_short]
+    write_reading [file join $dir powerup.dat] 2.5e-3 {expr {0.72 * (1 - exp(-$t / 3e-4))}}
+    lindex [run_post powerup.tcl $dir] 0
+} -result 1
 
 test powerup-3 {a missing table fails} -body {
     lindex [run_post powerup.tcl [makeDirectory powerup_missing]] 0
@@ -255,7 +275,7 @@ proc span {start stop step} {
 # or a start-up branch that lets go 10 us after the ramp
 proc startup_tables {dir fast_kind slow_kind} {
     foreach ramp {1e-6 1e-3} kind [list $fast_kind $slow_kind] {
-        set times [span 0 [expr {$ramp + 60e-6}] [expr {$ramp / 5000 + 20e-9}]]
+        set times [span 0 [expr {$ramp + 30e-6}] [expr {$ramp / 5000 + 20e-9}]]
         if {$kind eq "slow_bias"} {
             set body "list \[expr {\$t < $ramp ? 0.0 : 1e-5 * (1 - exp(-(\$t - $ramp) / 2e-6))}\] 1e-7 \[expr {\$t < 0.5e-3 ? 1.5e-3 : 1e-3}\] 1e-5"
         } elseif {$kind eq "stuck"} {
@@ -286,13 +306,13 @@ test startup-2 {the same ramps swapped: the worse is still taken} -body {
         [near [dict get $figures t_slow_us] [expr {2 * log(20)}] 0.3] [near [dict get $figures t_us] 10.0 0.3]
 } -result {0 1 1 1}
 
-# a run that ends outside the band reports its whole length, far over the 20 us row
+# a run that ends outside the band reports its whole length, over the 20 us row
 test startup-3 {a bias that never starts gives the run length and no settling} -body {
     set dir [makeDirectory startup_dead]
     startup_tables $dir dead dead
     lassign [run_post startup.tcl $dir] status figures
     list $status [dict get $figures settled_fast] [dict get $figures settled_slow] \
-        [near [dict get $figures t_us] 60.0 0.01]
+        [near [dict get $figures t_us] 30.0 0.1]
 } -result {0 0 0 1}
 
 test startup-4 {a start-up branch that never lets go, on the slow ramp only} -body {
@@ -300,7 +320,7 @@ test startup-4 {a start-up branch that never lets go, on the slow ramp only} -bo
     startup_tables $dir slow_bias stuck
     lassign [run_post startup.tcl $dir] status figures
     list $status [dict get $figures settled_fast] [dict get $figures settled_slow] \
-        [near [dict get $figures t_us] 60.0 0.1]
+        [near [dict get $figures t_us] 30.0 0.1]
 } -result {0 1 0 1}
 
 # coretran: 0.25 V/V with a 1 mV bump at zero over a 2fc ripple
@@ -308,7 +328,7 @@ test coretran-1 {known gain and nonlinearity} -body {
     set dir [makeDirectory coretran_run]
     foreach fraction {-0.75 -0.375 0 0.375 0.75} {
         set level [expr {0.25 * $fraction * 0.2 + ($fraction == 0 ? 1e-3 : 0.0)}]
-        write_columns [file join $dir coretran_$fraction] {output} [span 0 100e-6 20e-9] \
+        write_columns [file join $dir coretran_$fraction] {output} [span 0 22e-6 20e-9] \
             "list \[expr {$level + 0.02 * sin(2 * \$::pi * 1e5 * \$t)}\]"
     }
     lassign [run_post coretran.tcl $dir] status figures
@@ -319,6 +339,15 @@ test coretran-1 {known gain and nonlinearity} -body {
 
 test coretran-2 {a missing step fails} -body {
     set dir [makeDirectory coretran_missing]
+    lindex [run_post coretran.tcl $dir] 0
+} -result 1
+
+test coretran-3 {a run shorter than its start-up and one cycle fails} -body {
+    set dir [makeDirectory coretran_short]
+    foreach fraction {-0.75 -0.375 0 0.375 0.75} {
+        write_columns [file join $dir coretran_$fraction] {output} [span 0 20e-6 20e-9] \
+            "list \[expr {0.05 * $fraction}\]"
+    }
     lindex [run_post coretran.tcl $dir] 0
 } -result 1
 
@@ -410,44 +439,44 @@ test coreop-3 {a state with no tail current fails} -body {
     lindex [run_post coreop.tcl $dir] 0
 } -result 1
 
-# range: 0.55 V in range hi, 0.1375 V in range lo, first-order after each
-# switch; then 0.1375 V in range hi and 0.55 V in range x, 0.2 ms each way
-proc range_reading {dir tau_down tau_up} {
-    write_reading [file join $dir range.dat] 10.5e-3 "expr {(\$t < 2.5e-3 ? 0.55 : \$t < 6.5e-3 ? \
-        0.1375 + 0.4125 * exp(-(\$t - 2.5e-3) / $tau_down) : \
-        0.55 - 0.4125 * exp(-(\$t - 6.5e-3) / $tau_up)) + 0.01 * sin(2 * \$::pi * 1e5 * \$t)}"
-    write_reading [file join $dir range_x.dat] 10.5e-3 "expr {(\$t < 2.5e-3 ? 0.1375 : \$t < 6.5e-3 ? \
-        0.55 - 0.4125 * exp(-(\$t - 2.5e-3) / 2e-4) : \
-        0.1375 + 0.4125 * exp(-(\$t - 6.5e-3) / 2e-4)) + 0.01 * sin(2 * \$::pi * 1e5 * \$t)}"
+# range: a shared pole of 0.3 ms, switches at 2 and 4 ms, 6 ms runs. Order 1
+# goes 0.55 V, 0.1375 V and back, order 2 the other way round; range_x goes
+# 0.1375 V, 0.55 V and back.
+proc range_reading {dir held switched} {
+    set shape {expr {($t < 2e-3 ? %1$s : $t < 4e-3 ? %2$s + (%1$s - %2$s) * exp(-($t - 2e-3) / 3e-4) : \
+        %1$s + (%2$s - %1$s) * exp(-($t - 4e-3) / 3e-4)) + 0.01 * sin(2 * $::pi * 1e5 * $t)}}
+    write_reading [file join $dir range.dat] 6e-3 [format $shape $held $switched]
+    write_reading [file join $dir range_x.dat] 6e-3 [format $shape 0.1375 0.55]
 }
 
-# to 1%: tau ln(0.4125 / 0.001375) going down, tau ln(0.4125 / 0.0055) going up,
-# plus at most one period of averaging
-foreach {order tau_down tau_up} {1 3e-4 1.5e-4 2 1.5e-4 3e-4} {
-    test range-$order "settling after each switch, slower switch $order" -body {
+# to 1% of the final: tau ln(0.4125 / 0.001375) toward 0.1375 V, tau ln(0.4125 / 0.0055)
+# toward 0.55 V, plus at most one period of averaging
+foreach {order held switched} {1 0.55 0.1375 2 0.1375 0.55} {
+    test range-$order "settling after each switch, order $order" -body {
         set dir [makeDirectory range_run$order]
-        range_reading $dir $tau_down $tau_up
+        range_reading $dir $held $switched
         lassign [run_post range.tcl $dir] status figures
-        set down [expr {1e3 * $tau_down * log(300)}]
-        set up [expr {1e3 * $tau_up * log(75)}]
-        set t_down [dict get $figures t_to_lo_ms]
-        set t_up [dict get $figures t_from_lo_ms]
-        set to_x [expr {1e3 * 2e-4 * log(75)}]
-        set from_x [expr {1e3 * 2e-4 * log(300)}]
-        list $status [expr {$t_down >= $down && $t_down < $down + 0.025}] \
-            [expr {$t_up >= $up && $t_up < $up + 0.025}] \
-            [expr {[dict get $figures t_switch_ms] == max($t_down, $t_up)}] \
-            [near [dict get $figures ratio_switched] 4.0 0.001] \
+        set down [expr {0.3 * log(300)}]
+        set up [expr {0.3 * log(75)}]
+        set t_to [dict get $figures t_to_lo_ms]
+        set t_from [dict get $figures t_from_lo_ms]
+        set expect_to [expr {$held > $switched ? $down : $up}]
+        set expect_from [expr {$held > $switched ? $up : $down}]
+        list $status [expr {$t_to >= $expect_to && $t_to < $expect_to + 0.02}] \
+            [expr {$t_from >= $expect_from && $t_from < $expect_from + 0.02}] \
+            [expr {[dict get $figures t_switch_ms] == max($t_to, $t_from, [dict get $figures t_to_x_ms], [dict get $figures t_from_x_ms])}] \
+            [near [dict get $figures final_to_lo_v] $switched 1e-4] \
+            [near [dict get $figures ratio_switched] [expr {$held / $switched}] 1e-3] \
             [near [dict get $figures ratio_x_switched] 4.0 0.001] \
-            [expr {[dict get $figures t_to_x_ms] >= $to_x && [dict get $figures t_to_x_ms] < $to_x + 0.025}] \
-            [expr {[dict get $figures t_from_x_ms] >= $from_x && [dict get $figures t_from_x_ms] < $from_x + 0.025}]
-    } -result {0 1 1 1 1 1 1 1}
+            [expr {[dict get $figures t_to_x_ms] >= $up && [dict get $figures t_to_x_ms] < $up + 0.02}] \
+            [expr {[dict get $figures t_from_x_ms] >= $down && [dict get $figures t_from_x_ms] < $down + 0.02}]
+    } -result {0 1 1 1 1 1 1 1 1}
 }
 
 test range-3 {a run cut short fails} -body {
     set dir [makeDirectory range_short]
-    range_reading $dir 3e-4 3e-4
-    write_reading [file join $dir range.dat] 8e-3 {expr {0.55}}
+    range_reading $dir 0.55 0.1375
+    write_reading [file join $dir range.dat] 5.5e-3 {expr {$t < 2e-3 ? 0.55 : 0.1375 + 0.4125 * exp(-($t - 2e-3) / 3e-4)}}
     lindex [run_post range.tcl $dir] 0
 } -result 1
 
@@ -457,14 +486,14 @@ test range-4 {a missing table fails} -body {
 
 test range-6 {a missing range-x table fails} -body {
     set dir [makeDirectory range_half]
-    range_reading $dir 3e-4 3e-4
+    range_reading $dir 0.55 0.1375
     file delete [file join $dir range_x.dat]
     lindex [run_post range.tcl $dir] 0
 } -result 1
 
 test range-5 {garbled table fails} -body {
     set dir [makeDirectory range_garbled]
-    range_reading $dir 3e-4 3e-4
+    range_reading $dir 0.55 0.1375
     file copy -force [file join $root tests cases table_garbled.dat] [file join $dir range.dat]
     lindex [run_post range.tcl $dir] 0
 } -result 1

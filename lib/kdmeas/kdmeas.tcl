@@ -6,7 +6,7 @@ package provide kdmeas 1.0
 namespace eval kdmeas {
     namespace export read_text read_table column cycle_average cycle_means linfit \
         nonlinearity_pct last_exit settle_time worst least read_loop phase_margin \
-        read_noise_parts quadrature nearest step_settling approach pole_ratio pole_final
+        read_noise_parts quadrature nearest mean_settling approach pole_ratio pole_final
 }
 
 # a whole text file, or an error that names what was missing
@@ -310,21 +310,22 @@ proc kdmeas::settle_time {times values t_step final band} {
     return [expr {max(0.0, $exit - $t_step)}]
 }
 
-# A reading's settling after t_step from a wrdata table of time and reading:
-# {final settle}, the final value over the last ten periods and the settling
-# of the per-period means to within a relative band of it
-proc kdmeas::step_settling {path t_step period band} {
-    set table [read_table $path]
-    set times [column $table time]
-    set values [column $table reading]
-    set final [cycle_average $times $values [lindex $times end] $period 10]
-    set mean_times {}
-    set means {}
-    foreach {t mean} [cycle_means $times $values 0 $period] {
-        lappend mean_times $t
-        lappend means $mean
+# Settling after t_step of the per-period means, on the periods that end by
+# t_end, to within a relative band of a final value given
+proc kdmeas::mean_settling {times values t_step t_end period final band} {
+    CheckWave $times $values
+    if {[lindex $times end] < $t_end * (1 - 1e-9)} {
+        error "kdmeas: waveform ends at [lindex $times end] s, before $t_end s"
     }
-    return [list $final [settle_time $mean_times $means $t_step $final $band]]
+    set kept_times {}
+    set kept_means {}
+    foreach {t mean} [cycle_means $times $values 0 $period] {
+        if {$t <= $t_end * (1 + 1e-9)} {
+            lappend kept_times $t
+            lappend kept_means $mean
+        }
+    }
+    return [settle_time $kept_times $kept_means $t_step $final $band]
 }
 
 # the largest of a list
