@@ -8,7 +8,7 @@ set wr_vecnames
 set wr_singlescale
 save out ref
 
-tran 0.4u 3.2m 0 0.4u
+tran 0.4u 0.96m 0 0.4u
 let reading = v(out) - v(ref)
 wrdata offset.dat reading
 
@@ -16,7 +16,7 @@ alterparam rng1=1
 alterparam rng0=1
 alterparam fs=0.00125
 reset
-tran 0.4u 3.2m 0 0.4u
+tran 0.4u 0.96m 0 0.4u
 let reading = v(out) - v(ref)
 wrdata offset_x.dat reading
 .endc

@@ -7,7 +7,16 @@ set files {hi {offset.dat ""} x {offset_x.dat _x}}
 if {![llength $argv]} {
     error "offset: name the ranges to read (hi, x)"
 }
+
+# step times of benches/offset/channel.spice and the decks
 set period 20e-6
+set t_step 0.64e-3
+set t_end 0.96e-3
+
+# Both readings are still approaching the filter's pole when the run ends, so
+# each is extrapolated to its final value. The +FS step's approach in windows
+# of five cycles gives the pole ratio, and the balanced approach in windows of
+# ten cycles is extrapolated with its square.
 foreach range $argv {
     if {![dict exists $files $range]} {
         error "offset: no range '$range' (hi, x)"
@@ -16,9 +25,15 @@ foreach range $argv {
     set table [kdmeas::read_table [file join $env(SIGNOFF_DIR) $file]]
     set times [kdmeas::column $table time]
     set values [kdmeas::column $table reading]
+    if {abs([lindex $times end] - $t_end) > 1e-9} {
+        error "offset: range $range's run ends at [lindex $times end] s, not $t_end s"
+    }
 
-    set balanced [kdmeas::cycle_average $times $values 1e-3 $period 10]
-    set loaded [kdmeas::cycle_average $times $values [lindex $times end] $period 10]
+    set rising [kdmeas::approach $times $values [lindex $times end] $period 5]
+    set ratio [kdmeas::pole_ratio [list $rising]]
+    set balanced [kdmeas::pole_final [kdmeas::approach $times $values $t_step $period 10] \
+        [expr {$ratio ** 2}]]
+    set loaded [kdmeas::pole_final $rising $ratio]
     set scale [expr {$loaded - $balanced}]
     if {$scale <= 0} {
         error "offset: the +FS step did not raise the range $range reading ($balanced to $loaded V)"

@@ -9,7 +9,7 @@ set wr_vecnames
 set wr_singlescale
 save out ref
 
-tran 0.4u 3.2m 0 0.4u
+tran 0.4u 0.96m 0 0.4u
 let reading = v(out) - v(ref)
 wrdata offset.dat reading
 .endc

@@ -5,7 +5,7 @@
 .include netlist/kindemod.spice
 .include benches/fixture.spice
 
-.param rng1=0 rng0=0 code=0 fs=0.005 tstep=1m
+.param rng1=0 rng0=0 code=0 fs=0.005 tstep=0.64m
 .option method=gear reltol=1e-4
 
 vdd vdd 0 {vdd}
