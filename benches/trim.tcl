@@ -17,17 +17,28 @@ for {set code 0} {$code < 32} {incr code} {
     lappend angles [dict get $trim angle_${code}_deg]
 }
 
-# in-phase and quadrature readings of one range at one code: the angle by which
-# the signal misses the carrier, and the rejection
+# In-phase and quadrature readings of one range at one code: the angle by which
+# the signal misses the carrier, and the rejection. Each level lasts two carrier
+# cycles and is read over the second.
 proc measure {range code} {
-    global settings
+    global dir settings
     set target quad_${range}_$code
     prepare benches/trim/quad.sp $target [list ".param [dict get $settings $range] code=$code"] \
-        [list ".param rng=1 rng1=0 rng0=0 code=0 fs=0.005" ""]
-    set values [simulate $target {i_plus i_minus q_plus q_minus}]
-    return [kdmeas::quadrature \
-        [expr {([dict get $values i_plus] - [dict get $values i_minus]) / 2}] \
-        [expr {([dict get $values q_plus] - [dict get $values q_minus]) / 2}]]
+        [list ".param rng=1 rng1=0 rng0=0 code=0 fs=0.005" "" "wrdata quad.dat" "wrdata $target.dat"]
+    simulate $target
+    set table [kdmeas::read_table [file join $dir $target.dat]]
+    set times [kdmeas::column $table time]
+    set values [kdmeas::column $table core]
+    set t_end [lindex $times end]
+    if {abs($t_end - 160e-6) > 1e-12} {
+        error "trim: $target ends at $t_end s, not 160 us"
+    }
+    set means {}
+    foreach level_end [list 40e-6 80e-6 120e-6 $t_end] {
+        lappend means [kdmeas::cycle_average $times $values $level_end 20e-6 1]
+    }
+    lassign $means i_plus i_minus q_plus q_minus
+    return [kdmeas::quadrature [expr {($i_plus - $i_minus) / 2}] [expr {($q_plus - $q_minus) / 2}]]
 }
 
 set settings {

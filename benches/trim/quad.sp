@@ -11,11 +11,11 @@ vdd vdd 0 {vdd}
 vrange rngs 0 {vdd*rng}
 rrange rngs range 1k
 
-* Balance, then 100 us each of +I, -I, +Q and -Q at 75% FS. The quadrature
-* imbalance is a source in series with the bridge output, 90 deg ahead of the
-* 1.0 V excitation.
-vd dctl 0 pwl(0 0 100u 0 100.01u {0.75*fs} 200u {0.75*fs} 200.01u {-0.75*fs} 300u {-0.75*fs} 300.01u 0)
-vq qctl 0 pwl(0 0 300u 0 300.01u {0.75*fs} 400u {0.75*fs} 400.01u {-0.75*fs})
+* Two carrier cycles each of +I, -I, +Q and -Q at 75% FS, +I from the start,
+* where the excitation is zero. The quadrature imbalance is a source in series
+* with the bridge output, 90 deg ahead of the 1.0 V excitation.
+vd dctl 0 pwl(0 {0.75*fs} 40u {0.75*fs} 40.01u {-0.75*fs} 80u {-0.75*fs} 80.01u 0)
+vq qctl 0 pwl(0 0 80u 0 80.01u {0.75*fs} 120u {0.75*fs} 120.01u {-0.75*fs})
 xfix bp inn carp carn dctl kdfixture
 bq inp bp v = v(qctl) * cos(2 * pi * 50e3 * time)
 xrng rng1 rng0 kdrng rng1={rng1} rng0={rng0}
@@ -27,20 +27,14 @@ cload out 0 20p
 .control
 set strict_errorhandling
 optran 1 1 1 0 0 0
+set wr_vecnames
+set wr_singlescale
 save xdut.gp xdut.gn
 
 * The filter's DC gain is common to both readings, so its input's cycle means,
-* which settle in microseconds, give their ratio. Each mean is taken over the
-* last four carrier cycles of its step.
-tran 0.1u 500u 0 0.1u
+* which settle within a carrier cycle, give their ratio (benches/trim.tcl).
+tran 0.1u 160u 0 0.1u
 let core = v(xdut.gp) - v(xdut.gn)
-meas tran i_plus avg core from=120u to=200u
-meas tran i_minus avg core from=220u to=300u
-meas tran q_plus avg core from=320u to=400u
-meas tran q_minus avg core from=420u to=500u
-echo "i_plus = $&i_plus"
-echo "i_minus = $&i_minus"
-echo "q_plus = $&q_plus"
-echo "q_minus = $&q_minus"
+wrdata quad.dat core
 .endc
 .end
