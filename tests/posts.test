@@ -154,10 +154,10 @@ test powerup-3 {a missing table fails} -body {
 } -result 1
 
 # offset: +5% and -5% of a 0.73 V full scale in range hi, the other sign and
-# 3% of a 0.72 V full scale in range x
-proc offset_reading {path offset scale} {
-    write_reading $path 3.2e-3 \
-        "expr {$offset + (\$t < 1e-3 ? 0.0 : $scale * (1 - exp(-(\$t - 1e-3) / 1e-4))) + 0.01 * sin(2 * \$::pi * 1e5 * \$t)}"
+# 3% of a 0.72 V full scale in range x, both still approaching when read
+proc offset_reading {path offset scale {stop 0.96e-3}} {
+    write_reading $path $stop \
+        "expr {$offset * (1 - 0.5 * exp(-\$t / 2e-4)) + (\$t < 0.64e-3 ? 0.0 : $scale * (1 - exp(-(\$t - 0.64e-3) / 2e-4))) + 0.01 * sin(2 * \$::pi * 1e5 * \$t)}"
 }
 
 foreach sign {1 -1} {
@@ -185,7 +185,7 @@ test offset-7 {no range named, or an unknown one, fails} -body {
 
 test offset-3 {a step that lowers the reading fails} -body {
     set dir [makeDirectory offset_down]
-    write_reading [file join $dir offset.dat] 3.2e-3 {expr {$t < 1e-3 ? 0.0 : -0.5}}
+    write_reading [file join $dir offset.dat] 0.96e-3 {expr {$t < 0.64e-3 ? 0.0 : -0.5 * (1 - exp(-($t - 0.64e-3) / 2e-4))}}
     offset_reading [file join $dir offset_x.dat] 0.0 0.72
     lindex [run_post offset.tcl $dir hi x] 0
 } -result 1
@@ -194,6 +194,12 @@ test offset-5 {a missing range x fails} -body {
     set dir [makeDirectory offset_half]
     offset_reading [file join $dir offset.dat] 0.0 0.73
     lindex [run_post offset.tcl $dir hi x] 0
+} -result 1
+
+test offset-8 {a run that ends early fails} -body {
+    set dir [makeDirectory offset_short]
+    offset_reading [file join $dir offset.dat] 0.0365 0.73 0.9e-3
+    lindex [run_post offset.tcl $dir hi] 0
 } -result 1
 
 test offset-4 {garbled table fails} -body {
