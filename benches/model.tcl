@@ -81,13 +81,30 @@ if {!$stable} {
 }
 puts [format "loop_margin_deg = %.2f" [kdmeas::least $margins]]
 
+# One core deck: its output's mean over the two carrier cycles after the
+# first, for each amplitude and each quadrature level, and its common mode
+proc core_means {target vxcm {head {}}} {
+    global dir
+    prepare benches/model/core.sp $target [list ".param vxcm=$vxcm"] [list @TARGET@ $target] $head
+    set values [simulate $target vgcm]
+    foreach run {1 2 3 4 5 6 7 quad_low quad_high} {
+        set table [kdmeas::read_table [file join $dir ${target}_$run]]
+        set times [kdmeas::column $table time]
+        if {abs([lindex $times end] - 60e-6) > 1e-12} {
+            error "model: ${target}_$run ends at [lindex $times end] s, not 60 us"
+        }
+        set name [expr {[string is integer $run] ? "mean_$run" : $run}]
+        dict set values $name [kdmeas::cycle_average $times [kdmeas::column $table output] \
+            [lindex $times end] 20e-6 2]
+    }
+    return $values
+}
+
 # core at the amplifier's output common mode, at the corner's supply and at
 # both ends of the supply range; VOCM is 4/11 of the supply
 set fractions {-1.1 -0.75 -0.375 0 0.375 0.75 1.1}
 set amplitudes [lmap fraction $fractions {expr {$fraction * 0.2}}]
-set names {mean_1 mean_2 mean_3 mean_4 mean_5 mean_6 mean_7 vgcm quad_low quad_high}
-prepare benches/model/core.sp core [list ".param vxcm=$vocm"]
-set core [simulate core $names]
+set core [core_means core $vocm]
 set multiplier [kdfit::multiplier $amplitudes [lmap index {1 2 3 4 5 6 7} {dict get $core mean_$index}] $carrier]
 # A supply end that is the corner's own supply is the run just made.
 foreach supply $supplies {
@@ -95,9 +112,7 @@ foreach supply $supplies {
         set km_at($supply) [dict get $multiplier km]
         continue
     }
-    prepare benches/model/core.sp core_$supply [list ".param vxcm=[expr {$vocm * $supply / $vdd}]"] {} \
-        [header_at $supply]
-    set values [simulate core_$supply $names]
+    set values [core_means core_$supply [expr {$vocm * $supply / $vdd}] [header_at $supply]]
     set km_at($supply) [dict get [kdfit::multiplier $amplitudes \
         [lmap index {1 2 3 4 5 6 7} {dict get $values mean_$index}] $carrier] km]
 }
@@ -159,12 +174,16 @@ set transistors [list ".include netlist/pga.spice" ".include netlist/lpf.spice" 
 # about (w h)^2 / 4 in the filter's mean (1.6% at 0.4 us), so the model runs at
 # 0.02 us, where that error is 0.02%
 set model [list ".include kindemod_model.spice" ".subckt dut $pins" "nk $pins kdm" ".ends dut"]
-set model_step [list "tran 0.4u 5.8m 0 0.4u" "tran 0.02u 5.8m 0 0.02u"]
+set model_step [list "tran 0.4u 1m 0 0.4u" "tran 0.02u 1m 0 0.02u"]
 
-# one run of the channel deck: the reading's change from -75% to +75% FS
-proc swing {target settings kind {head {}}} {
-    global transistors model model_step
-    set params [list ".param rng=1 rng1=0 rng0=0 code=0 fs=0.005 quad=0" ""]
+# One run of the channel deck: the reading's change from -75% to +75% FS and
+# the two approaches. Each level's final value is extrapolated from three
+# windows of five cycles before its end (0.5 ms and 1 ms), with the pole ratio
+# pooled over both steps and any approaches given in pooled.
+proc swing {target settings kind {head {}} {pooled {}}} {
+    global dir transistors model model_step fc
+    set params [list ".param rng=1 rng1=0 rng0=0 code=0 fs=0.005 quad=0" "" \
+        "wrdata channel.dat" "wrdata $target.dat"]
     if {$kind eq "model"} {
         prepare benches/model/channel.sp $target [concat $model [list ".param $settings"]] \
             [concat $params $model_step] $head
@@ -172,8 +191,20 @@ proc swing {target settings kind {head {}}} {
         prepare benches/model/channel.sp $target [concat $transistors [list ".param $settings"]] \
             $params $head
     }
-    set values [simulate $target {low high}]
-    return [expr {[dict get $values high] - [dict get $values low]}]
+    simulate $target
+    set table [kdmeas::read_table [file join $dir $target.dat]]
+    set times [kdmeas::column $table time]
+    set values [kdmeas::column $table reading]
+    if {abs([lindex $times end] - 1e-3) > 1e-9} {
+        error "model: $target ends at [lindex $times end] s, not 1 ms"
+    }
+
+    set period [expr {1.0 / $fc}]
+    set low [kdmeas::approach $times $values 0.5e-3 $period 5]
+    set high [kdmeas::approach $times $values [lindex $times end] $period 5]
+    set ratio [kdmeas::pole_ratio [concat [list $low $high] $pooled]]
+    set change [expr {[kdmeas::pole_final $high $ratio] - [kdmeas::pole_final $low $ratio]}]
+    return [list $change [list $low $high]]
 }
 
 # gain in each range
@@ -181,7 +212,9 @@ set errors {}
 foreach range $ranges {
     set fs [dict get $full_scale $range]
     foreach kind {transistors model} {
-        set gains($kind) [expr {[swing ${kind}_$range "[dict get $settings $range] code=0 quad=0" $kind] / (1.5 * $fs)}]
+        lassign [swing ${kind}_$range "[dict get $settings $range] code=0 quad=0" $kind] change steps
+        set gains($kind) [expr {$change / (1.5 * $fs)}]
+        set approaches($kind,$range) $steps
     }
     set error [kdfit::gain_error_pct $gains(model) $gains(transistors)]
     lappend errors $error
@@ -202,8 +235,9 @@ foreach supply $supplies {
         set gains(model) $in_phase_model(hi)
     } else {
         foreach kind {transistors model} {
-            set gains($kind) [expr {[swing ${kind}_hi_$supply "[dict get $settings hi] code=0 quad=0" $kind \
-                [header_at $supply]] / (1.5 * [dict get $full_scale hi])}]
+            set change [lindex [swing ${kind}_hi_$supply "[dict get $settings hi] code=0 quad=0" $kind \
+                [header_at $supply]] 0]
+            set gains($kind) [expr {$change / (1.5 * [dict get $full_scale hi])}]
         }
     }
     set error [kdfit::gain_error_pct $gains(model) $gains(transistors)]
@@ -214,9 +248,12 @@ foreach supply $supplies {
 }
 puts [format "gain_err_vdd_pct = %.4f" [kdfit::largest $errors]]
 
-# range hi in quadrature, untrimmed: the channel's own phase
+# Range hi in quadrature, untrimmed: the channel's own phase. The quadrature
+# reading can be small, so its pole ratio is pooled with the in-phase run's.
 foreach kind {transistors model} reference [list $in_phase(hi) $in_phase_model(hi)] {
-    set quadrature [expr {[swing ${kind}_quad "[dict get $settings hi] code=0 quad=1" $kind] / (1.5 * [dict get $full_scale hi])}]
+    set change [lindex [swing ${kind}_quad "[dict get $settings hi] code=0 quad=1" $kind {} \
+        $approaches($kind,hi)] 0]
+    set quadrature [expr {$change / (1.5 * [dict get $full_scale hi])}]
     set phase($kind) [lindex [kdmeas::quadrature $reference $quadrature] 0]
 }
 puts [format "phase_hi_deg = %.3f" $phase(transistors)]

@@ -6,8 +6,8 @@ vdd vdd 0 {vdd}
 vrange rngs 0 {vdd*rng}
 rrange rngs range 1k
 
-* -75% FS until 3.2 ms, then +75% FS until 5.8 ms
-vd dctl 0 pwl(0 {-0.75*fs} 3.2m {-0.75*fs} 3.201m {0.75*fs})
+* -75% FS until 0.5 ms, then +75% FS until 1.0 ms
+vd dctl 0 pwl(0 {-0.75*fs} 0.5m {-0.75*fs} 0.501m {0.75*fs})
 xfix inp inn carp carn dctl kdfixture quad={quad}
 xrng rng1 rng0 kdrng rng1={rng1} rng0={rng0}
 xtrim ph4 ph3 ph2 ph1 ph0 kdtrim code={code}
@@ -20,11 +20,11 @@ set strict_errorhandling
 optran 1 1 1 0 0 0
 save out ref
 
-tran 0.4u 5.8m 0 0.4u
+* each step's approach to the filter's pole, read by benches/model.tcl
+set wr_vecnames
+set wr_singlescale
+tran 0.4u 1m 0 0.4u
 let reading = v(out) - v(ref)
-meas tran low avg reading from=3.0m to=3.2m
-meas tran high avg reading from=5.6m to=5.8m
-echo "low = $&low"
-echo "high = $&high"
+wrdata channel.dat reading
 .endc
 .end

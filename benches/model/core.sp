@@ -27,20 +27,21 @@ cload out 0 20p
 .control
 set strict_errorhandling
 optran 1 1 1 0 0 0
+set wr_vecnames
+set wr_singlescale
 
-* one run per amplitude, mean of the last four carrier cycles
+* one run per amplitude, its cycle means read by benches/model.tcl
 let index = 0
 foreach fraction -1.1 -0.75 -0.375 0 0.375 0.75 1.1
   alterparam frac = $fraction
   reset
-  tran 20n 100u 0 20n
+  tran 20n 60u 0 20n
   let output = v(gp) - v(gn)
-  meas tran mean avg output from=20u to=100u
   let index = index + 1
-  echo "mean_$&index = $&mean"
+  wrdata @TARGET@_$&index output
   if $fraction = 0
     let common = (v(gp) + v(gn)) / 2
-    meas tran gcm avg common from=20u to=100u
+    meas tran gcm avg common from=20u to=60u
     echo "vgcm = $&gcm"
   end
 end
@@ -50,13 +51,12 @@ alterparam quad = 1
 foreach fraction -0.75 0.75
   alterparam frac = $fraction
   reset
-  tran 20n 100u 0 20n
+  tran 20n 60u 0 20n
   let output = v(gp) - v(gn)
-  meas tran mean avg output from=20u to=100u
   if $fraction = 0.75
-    echo "quad_high = $&mean"
+    wrdata @TARGET@_quad_high output
   else
-    echo "quad_low = $&mean"
+    wrdata @TARGET@_quad_low output
   end
 end
 .endc
