@@ -81,8 +81,8 @@ if {!$stable} {
 }
 puts [format "loop_margin_deg = %.2f" [kdmeas::least $margins]]
 
-# One core deck: its output's mean over the two carrier cycles after the
-# first, for each amplitude and each quadrature level, and its common mode
+# One core deck: its output's mean over the carrier cycle after the first, for
+# each amplitude and each quadrature level, and its common mode
 proc core_means {target vxcm {head {}}} {
     global dir
     prepare benches/model/core.sp $target [list ".param vxcm=$vxcm"] [list @TARGET@ $target] $head
@@ -90,12 +90,12 @@ proc core_means {target vxcm {head {}}} {
     foreach run {1 2 3 4 5 6 7 quad_low quad_high} {
         set table [kdmeas::read_table [file join $dir ${target}_$run]]
         set times [kdmeas::column $table time]
-        if {abs([lindex $times end] - 60e-6) > 1e-12} {
-            error "model: ${target}_$run ends at [lindex $times end] s, not 60 us"
+        if {abs([lindex $times end] - 40e-6) > 1e-12} {
+            error "model: ${target}_$run ends at [lindex $times end] s, not 40 us"
         }
         set name [expr {[string is integer $run] ? "mean_$run" : $run}]
         dict set values $name [kdmeas::cycle_average $times [kdmeas::column $table output] \
-            [lindex $times end] 20e-6 2]
+            [lindex $times end] 20e-6 1]
     }
     return $values
 }

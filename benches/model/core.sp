@@ -35,13 +35,13 @@ let index = 0
 foreach fraction -1.1 -0.75 -0.375 0 0.375 0.75 1.1
   alterparam frac = $fraction
   reset
-  tran 20n 60u 0 20n
+  tran 20n 40u 0 20n
   let output = v(gp) - v(gn)
   let index = index + 1
   wrdata @TARGET@_$&index output
   if $fraction = 0
     let common = (v(gp) + v(gn)) / 2
-    meas tran gcm avg common from=20u to=60u
+    meas tran gcm avg common from=20u to=40u
     echo "vgcm = $&gcm"
   end
 end
@@ -51,7 +51,7 @@ alterparam quad = 1
 foreach fraction -0.75 0.75
   alterparam frac = $fraction
   reset
-  tran 20n 60u 0 20n
+  tran 20n 40u 0 20n
   let output = v(gp) - v(gn)
   if $fraction = 0.75
     wrdata @TARGET@_quad_high output
