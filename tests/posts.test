@@ -208,6 +208,43 @@ test offset-4 {garbled table fails} -body {
     lindex [run_post offset.tcl $dir hi] 0
 } -result 1
 
+# ratiox: core output of one range, +75% FS of gain times fs until 40 us and
+# -75% after, with 2fc ripple and a transient in each level's first cycle
+proc core_table {path gain fs {stop 80e-6}} {
+    set channel [open $path w]
+    puts $channel " time core"
+    set count [expr {int(round($stop / 0.1e-6))}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set t [expr {$i * 0.1e-6}]
+        set start [expr {$t < 40e-6 ? 0.0 : 40e-6}]
+        set level [expr {($t < 40e-6 ? 0.75 : -0.75) * $gain * $fs}]
+        set value [expr {$level * (1 + cos(4 * $::pi * 5e4 * $t)) + 0.01 * exp(-($t - $start) / 2e-6)}]
+        puts $channel [format " %.9e %.9e" $t $value]
+    }
+    close $channel
+}
+
+test ratiox-1 {ratio of range x over range hi} -body {
+    set dir [makeDirectory ratiox_run]
+    core_table [file join $dir ratiox_hi.dat] 9.0 0.005
+    core_table [file join $dir ratiox_x.dat] 36.4 0.00125
+    lassign [run_post ratiox.tcl $dir] status figures
+    list $status [near [dict get $figures gain_hi] 9.0 1e-4] [near [dict get $figures ratio_x] [expr {36.4 / 9.0}] 1e-4]
+} -result {0 1 1}
+
+test ratiox-2 {a missing range x table fails} -body {
+    set dir [makeDirectory ratiox_half]
+    core_table [file join $dir ratiox_hi.dat] 9.0 0.005
+    lindex [run_post ratiox.tcl $dir] 0
+} -result 1
+
+test ratiox-3 {a run that ends early fails} -body {
+    set dir [makeDirectory ratiox_short]
+    core_table [file join $dir ratiox_hi.dat] 9.0 0.005 70e-6
+    core_table [file join $dir ratiox_x.dat] 36.4 0.00125
+    lindex [run_post ratiox.tcl $dir] 0
+} -result 1
+
 # a table of named columns, one row per sample time
 proc write_columns {path names times body} {
     set channel [open $path w]
