@@ -204,10 +204,10 @@ test powerup-3 {a missing table fails} -body {
 } -result 1
 
 # offset: +5% and -5% of a 0.73 V full scale in range hi, the other sign and
-# 3% of a 0.72 V full scale in range x
-proc offset_reading {path offset scale} {
-    write_reading $path 3.2e-3 \
-        "expr {$offset + (\$t < 1e-3 ? 0.0 : $scale * (1 - exp(-(\$t - 1e-3) / 1e-4))) + 0.01 * sin(2 * \$::pi * 1e5 * \$t)}"
+# 3% of a 0.72 V full scale in range x, both still approaching when read
+proc offset_reading {path offset scale {stop 0.96e-3}} {
+    write_reading $path $stop \
+        "expr {$offset * (1 - 0.5 * exp(-\$t / 2e-4)) + (\$t < 0.64e-3 ? 0.0 : $scale * (1 - exp(-(\$t - 0.64e-3) / 2e-4))) + 0.01 * sin(2 * \$::pi * 1e5 * \$t)}"
 }
 
 foreach sign {1 -1} {
@@ -235,7 +235,7 @@ test offset-7 {no range named, or an unknown one, fails} -body {
 
 test offset-3 {a step that lowers the reading fails} -body {
     set dir [makeDirectory offset_down]
-    write_reading [file join $dir offset.dat] 3.2e-3 {expr {$t < 1e-3 ? 0.0 : -0.5}}
+    write_reading [file join $dir offset.dat] 0.96e-3 {expr {$t < 0.64e-3 ? 0.0 : -0.5 * (1 - exp(-($t - 0.64e-3) / 2e-4))}}
     offset_reading [file join $dir offset_x.dat] 0.0 0.72
     lindex [run_post offset.tcl $dir hi x] 0
 } -result 1
@@ -246,10 +246,53 @@ test offset-5 {a missing range x fails} -body {
     lindex [run_post offset.tcl $dir hi x] 0
 } -result 1
 
+test offset-8 {a run that ends early fails} -body {
+    set dir [makeDirectory offset_short]
+    offset_reading [file join $dir offset.dat] 0.0365 0.73 0.9e-3
+    lindex [run_post offset.tcl $dir hi] 0
+} -result 1
+
 test offset-4 {garbled table fails} -body {
     set dir [makeDirectory offset_garbled]
     file copy -force [file join $root tests cases table_garbled.dat] [file join $dir offset.dat]
     lindex [run_post offset.tcl $dir hi] 0
+} -result 1
+
+# ratiox: core output of one range, +75% FS of gain times fs until 40 us and
+# -75% after, with 2fc ripple and a transient in each level's first cycle
+proc core_table {path gain fs {stop 80e-6}} {
+    set channel [open $path w]
+    puts $channel " time core"
+    set count [expr {int(round($stop / 0.1e-6))}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set t [expr {$i * 0.1e-6}]
+        set start [expr {$t < 40e-6 ? 0.0 : 40e-6}]
+        set level [expr {($t < 40e-6 ? 0.75 : -0.75) * $gain * $fs}]
+        set value [expr {$level * (1 + cos(4 * $::pi * 5e4 * $t)) + 0.01 * exp(-($t - $start) / 2e-6)}]
+        puts $channel [format " %.9e %.9e" $t $value]
+    }
+    close $channel
+}
+
+test ratiox-1 {ratio of range x over range hi} -body {
+    set dir [makeDirectory ratiox_run]
+    core_table [file join $dir ratiox_hi.dat] 9.0 0.005
+    core_table [file join $dir ratiox_x.dat] 36.4 0.00125
+    lassign [run_post ratiox.tcl $dir] status figures
+    list $status [near [dict get $figures gain_hi] 9.0 1e-4] [near [dict get $figures ratio_x] [expr {36.4 / 9.0}] 1e-4]
+} -result {0 1 1}
+
+test ratiox-2 {a missing range x table fails} -body {
+    set dir [makeDirectory ratiox_half]
+    core_table [file join $dir ratiox_hi.dat] 9.0 0.005
+    lindex [run_post ratiox.tcl $dir] 0
+} -result 1
+
+test ratiox-3 {a run that ends early fails} -body {
+    set dir [makeDirectory ratiox_short]
+    core_table [file join $dir ratiox_hi.dat] 9.0 0.005 70e-6
+    core_table [file join $dir ratiox_x.dat] 36.4 0.00125
+    lindex [run_post ratiox.tcl $dir] 0
 } -result 1
 
 # a table of named columns, one row per sample time
