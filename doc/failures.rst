@@ -333,6 +333,41 @@ Start-up bench after the bias was drawn
    the slow one, and the startup row reads 4.31 to 6.27 us over the locked
    corners.
 
+Sign-off held every transient for the slowest settling
+   ``make test`` on commit 389b361 took 20,220 s of CPU on one 8-core machine,
+   and its longest run, demod at ss_cold, 938 s. The benches held each level
+   until the filter's pole (0.32 ms at ss_cold) had settled far below the
+   reading's resolution: 2.6 ms a demod step, 3.2 ms for the offset, 5.8 ms for
+   the model's channel runs, and 100 us a step of the core on its rc
+   extraction, where the cycle mean settles in 2 us. Each reading is now taken
+   from its approach. Three back-to-back means of five whole carrier cycles end
+   the hold, and one pole, pooled over the run's steps, extrapolates them to the
+   settled value (``kdmeas::approach``, ``pole_ratio`` and ``pole_final``),
+   which refuses a run whose approaches are not a settling pole. Balanced runs
+   start from the operating point, which is already flat, and the core's runs
+   average one cycle after 2 us. The time step is the same, because a larger
+   one loses the nonlinearity. The CPU and figures before and after are in
+   the table at the end of these notes.
+
+Power-up is not a single pole
+   A pooled single-pole fit of the power-up run failed at ff_hot (ratio
+   -0.03) and read 0.07% off at ss_cold, because the servo's integrator adds a
+   slower part of its own. The final value is the mean of the ten cycles before
+   3 ms, which is within 0.006% of the 10 ms run's.
+
+Settling fit at the end of the run
+   Fitted at the end of a 2.1 ms settle run, the pole ratio came out 1.38 at
+   tt, because the reading had already settled into the carrier ripple. The
+   fit is now read 1 ms after the step and pooled over the three ranges, which
+   share the filter's pole.
+
+ngspice's meas avg on short windows
+   Over a 40 us window of the core's output, ``meas avg`` gave 0.034087 where
+   every trapezoid or rectangle integral of the same ``wrdata`` table gave
+   0.0340026. The short windows are now read from the tables in Tcl. This alone
+   moved the trim's range-x rejection at ff_hot from 62.13 to 60.22 dB on the
+   same run, where 0.05 deg of phase residual is 60 dB.
+
 Model
 -----
 
@@ -394,3 +429,313 @@ Servo upsetting the amplifier's fit
    The model bench read Rin and Rf from the input current at 10 Hz. With the
    servo in, its return carries part of that current there, and Rf read 565 ohm
    in range hi. They are now read at 50 kHz, where the servo carries none.
+
+Sign-off CPU before and after
+-----------------------------
+
+The first table gives each bench's ngspice CPU in seconds, summed over its
+corners, seeds and fault reruns, from the same four runs as the README's
+sign-off time: ``make test`` on fresh clones of commit 389b361 (first, and
+alone) and ``.ci/run`` and ``make test`` on fresh clones of commit dda05f3, on
+one machine of 8 cores. Each ngspice process's CPU was read every 5 s, so runs
+under 5 s are missing and each run can read up to 5 s low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - before, first
+     - before, alone
+     - after, .ci/run
+     - after, make test
+     - after over before
+   * - demod
+     - 3,390
+     - 3,776
+     - 700
+     - 733
+     - 20%
+   * - model
+     - 2,874
+     - 3,163
+     - 1,034
+     - 1,108
+     - 35%
+   * - offsethi
+     - 2,543
+     - 3,302
+     - 843
+     - 921
+     - 30%
+   * - offset
+     - 1,756
+     - 2,214
+     - 752
+     - 792
+     - 39%
+   * - coretran
+     - 1,890
+     - 2,415
+     - 574
+     - 634
+     - 28%
+   * - range
+     - 1,390
+     - 1,331
+     - 679
+     - 848
+     - 56%
+   * - settle
+     - 969
+     - 931
+     - 468
+     - 474
+     - 50%
+   * - startup
+     - 688
+     - 768
+     - 636
+     - 670
+     - 90%
+   * - trim
+     - 1,060
+     - 925
+     - 337
+     - 482
+     - 41%
+   * - ratiox
+     - 783
+     - 765
+     - 209
+     - 293
+     - 32%
+   * - powerup
+     - 645
+     - 573
+     - 172
+     - 230
+     - 33%
+   * - the rest (biasstart, corebal, coreop, lpfac, lpfamp, noise, pgaac, phtrim, stab, supply)
+     - 1,085
+     - 1,180
+     - 1,085
+     - 1,040
+     - 94%
+   * - every ngspice run
+     - 19,073
+     - 21,343
+     - 7,489
+     - 8,225
+     - 39%
+
+The second table gives each changed bench's figures at ss_cold from the first
+run of 389b361 and the ``.ci/run`` of dda05f3 (signoff's ``values.csv`` of
+each). Each moved by less than a tenth of its row's margin there. For the
+seeded rows the side nearer its limit is given (mean - 3 sigma of 20 seeds),
+and the offset bench runs at tt alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - row
+     - limit
+     - before
+     - after
+     - change
+     - a tenth of the margin
+   * - demod
+     - nl_hi
+     - at most 1
+     - 0.1313
+     - 0.1314
+     - +0.0001
+     - 0.0869
+   * - demod
+     - nl_lo
+     - at most 1
+     - 0.1313
+     - 0.1315
+     - +0.0002
+     - 0.0869
+   * - demod
+     - nl_x
+     - at most 1
+     - 0.1312
+     - 0.1313
+     - +0.0001
+     - 0.0869
+   * - demod
+     - ratio
+     - 3.92 to 4.08
+     - 3.98827
+     - 3.9883
+     - +3e-05
+     - 0.00683
+   * - demod
+     - ratio_x
+     - 3.92 to 4.08
+     - 3.99888
+     - 3.99888
+     - 0
+     - 0.00789
+   * - demod
+     - function_all
+     - 0.5 to 2
+     - 1.41896
+     - 1.41897
+     - +1e-05
+     - 0.0581
+   * - demod
+     - edge
+     - at most 5
+     - 0.804
+     - 0.803
+     - -0.001
+     - 0.42
+   * - demod
+     - excitation
+     - 0.998 to 1.002
+     - 1.00048
+     - 1.00048
+     - 0
+     - 0.000152
+   * - settle
+     - settle_hi
+     - at most 2
+     - 1.4724
+     - 1.4725
+     - +0.0001
+     - 0.0528
+   * - settle
+     - settle_lo
+     - at most 2
+     - 1.4723
+     - 1.4725
+     - +0.0002
+     - 0.0528
+   * - settle
+     - settle_x
+     - at most 2
+     - 1.4724
+     - 1.4725
+     - +0.0001
+     - 0.0528
+   * - range
+     - range_change
+     - at most 2
+     - 1.8257
+     - 1.8256
+     - -0.0001
+     - 0.0174
+   * - powerup
+     - powerup_x
+     - at most 2
+     - 1.5378
+     - 1.5361
+     - -0.0017
+     - 0.0462
+   * - startup
+     - startup
+     - at most 20
+     - 5.09
+     - 5.09
+     - 0
+     - 1.49
+   * - offsethi
+     - offset_corners
+     - -10 to 10
+     - -2.5085
+     - -2.5002
+     - +0.0083
+     - 0.749
+   * - ratiox
+     - ratio_x_mismatch
+     - 3.92 to 4.08
+     - 3.98629
+     - 3.98637
+     - +8e-05
+     - 0.0066
+   * - offset
+     - offset (tt)
+     - -10 to 10
+     - -3.5409
+     - -3.5396
+     - +0.0013
+     - 0.646
+   * - offset
+     - offset_x (tt)
+     - -10 to 10
+     - -3.5420
+     - -3.5405
+     - +0.0015
+     - 0.646
+   * - model
+     - model_gain
+     - -2 to 2
+     - -0.4688
+     - -0.476
+     - -0.0072
+     - 0.153
+   * - model
+     - model_vdd
+     - -2 to 2
+     - -0.5615
+     - -0.5686
+     - -0.0071
+     - 0.144
+   * - model
+     - model_phase
+     - -1 to 1
+     - 0.225
+     - 0.21
+     - -0.015
+     - 0.0775
+   * - model
+     - model_gbw
+     - 25 to 130
+     - 49.12
+     - 49.12
+     - 0
+     - 2.41
+   * - model
+     - model_balance
+     - at most 500000
+     - 25016
+     - 25016
+     - 0
+     - 4.75e+04
+   * - trim
+     - rejection_hi
+     - at least 40
+     - 45.75
+     - 46.12
+     - +0.37
+     - 0.575
+   * - trim
+     - rejection_lo
+     - at least 40
+     - 52.74
+     - 53.31
+     - +0.57
+     - 1.27
+   * - trim
+     - rejection_x
+     - at least 40
+     - 47.75
+     - 48.06
+     - +0.31
+     - 0.775
+   * - coretran
+     - core_nl
+     - at most 0.65
+     - 0.1164
+     - 0.1164
+     - 0
+     - 0.0534
+
+At the other corners, the trim's range-x rejection at ff_hot moved from 62.13
+to 59.36 dB, more than a tenth of its margin there. About 1.9 dB of that is
+``meas avg`` against the table's cycle means (see above), and the rest is the
+old run's quadrature level still drifting after the in-phase steps. The best
+trim codes are the same at every corner.

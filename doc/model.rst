@@ -40,13 +40,13 @@ from block simulations that include the corner's header and cells:
    * - ``benches/model/amp.sp``
      - in each range A0 and the complex open-loop gain at 50 kHz, read in the loop as (DP - DN)/(SN - SP), the input and feedback resistances from the input current at 50 kHz, the Kelvin outputs' lag, and the output common mode, the input pair's gate capacitance and the supply current
    * - ``benches/model/core.sp``
-     - cycle means of the core's output with the full carrier at seven X amplitudes from -110% to +110% of a 0.2 V FS, fitted by 1, x and x^3, and at +-75% in quadrature for the core's lag; again at 3.0 and 3.6 V for ``kvdd``
+     - cycle means of the core's output with the full carrier at seven X amplitudes from -110% to +110% of a 0.2 V FS, each run 40 us and read over the carrier cycle after its first, fitted by 1, x and x^3, and at +-75% in quadrature for the core's lag; again at 3.0 and 3.6 V for ``kvdd``
    * - ``benches/model/filter.sp``
      - gain from the core's outputs, the pole, the output range and the REF divider
    * - ``benches/phtrim.sp``
      - the trim's angle at every code, fitted by atan(w r (c0 + code cu))
    * - ``benches/model/channel.sp``
-     - the demodulated gain from -75% to +75% FS in every range, in range hi at 3.0 and 3.6 V, and range hi's reading of a quadrature imbalance, each on the transistors (extracted core) and on the model
+     - the demodulated gain from -75% FS (held to 0.5 ms) to +75% FS (to 1 ms) in every range, in range hi at 3.0 and 3.6 V, and range hi's reading of a quadrature imbalance, each on the transistors (extracted core) and on the model; each level is extrapolated to the filter's pole from three five-cycle means at the end of its hold
    * - ``benches/model/balance.sp``
      - the model alone with the bridge exactly balanced from the start
 

@@ -32,18 +32,12 @@ CARP, CARN -->[ phtrim: RC lag, PH4..PH0 ]--CARPT, CARNT-->[ atten Y ]-->[ lshif
 
 The table gives the worst figure over the locked corners (tt 3.3 V 27 C, ss_cold
 3.0 V -40 C, ss_hot 3.0 V 125 C, ff_hot 3.6 V 125 C), as printed by `make signoff`
-within `.ci/run` on a fresh clone of commit 6eb9523 (2026-12-25). `make signoff`
-runs the four configurations side by side: the channel (`signoff/kindemod.toml`),
-the core, the bias and the filter. The core's, the bias's and the filter's
-ended SIGNOFF PASS, with DRC, LVS and a planted fault each. The channel's ended
-SIGNOFF FAIL: 43 of its 51 rows were met and its 3 faults caught, but the demod
-bench ran past signoff's default 30 minutes at ss_cold and ff_hot, so its eight
-rows (nl_hi, nl_lo, nl_x, ratio, ratio_x, function_all, edge, excitation) had
-no value there. The demod bench now has 75 minutes (commit f19b696), and those
-rows are given below from its runs at those corners alone. `.ci/run` has not yet
-been run on a commit with that change. That `.ci/run` took 77 minutes on this
-machine of 8 cores, over the 30 minutes it is held to (the row `ci_time` of
-`signoff/pending`).
+within `.ci/run` on a fresh clone of commit dda05f3 with an empty HOME, on one
+machine of 8 cores (2026-12-26). `make signoff` runs the four configurations
+side by side: the channel (`signoff/kindemod.toml`), the core, the bias and the
+filter. All four ended SIGNOFF PASS: the channel with 51 of 51 rows and 3 of 3
+faults, and the core, the bias and the filter each with DRC, LVS, their rows
+and a planted fault. That `.ci/run` took 22.0 minutes.
 
 In the channel every bench simulates the core, the bias, the filter amplifier
 and the filter network as extracted from their layouts (Magic's capacitance
@@ -57,66 +51,59 @@ channel.
 
 | row | limit | worst | unit | where | read on |
 |---|---|---|---|---|---|
-| nl_hi | at most 1 | 0.131 | % | ss_cold, with the demod runs below | extracted |
-| nl_lo | at most 1 | 0.131 | % | ss_cold, with the demod runs below | extracted |
-| nl_x | at most 1 | 0.131 | % | ss_cold, with the demod runs below | extracted |
-| noise | at most 25 | 19.4 | nV/rtHz | ss_hot | extracted |
-| noise_x | at most 25 | 14.2 | nV/rtHz | ss_hot | extracted |
-| ratio | 3.92 to 4.08 | 3.983 |  | ss_hot, with the demod runs below | extracted |
-| ratio_x | 3.92 to 4.08 | 3.996 |  | ss_hot, with the demod runs below | extracted |
-| offset | -10 to 10 | -3.54 | % | tt, 3 sigma of 20 seeds | extracted |
-| offset_x | -10 to 10 | -3.54 | % of range-x FS | tt, 3 sigma of 20 seeds | extracted |
-| settle_hi, settle_lo, settle_x | at most 2 | 1.472 | ms | ss_cold | extracted |
-| idd | at most 2.4 | 1.950 | mA | tt | extracted |
-| model_gain | -2 to 2 | -0.548 | % | ss_hot, range x | model against the extracted channel |
-| pm_hi | at least 50 | 84.2 | deg | ss_cold | extracted blocks as load |
-| pm_lo | at least 50 | 73.6 | deg | ss_cold | extracted blocks as load |
-| pm_x | at least 50 | 77.1 | deg | ss_cold | extracted blocks as load |
-| pm_cm | at least 50 | 61.5 | deg | ff_hot | extracted blocks as load |
+| nl_hi | at most 1 | 0.1314 | % | ss_cold | extracted |
+| nl_lo | at most 1 | 0.1315 | % | ss_cold | extracted |
+| nl_x | at most 1 | 0.1313 | % | ss_cold | extracted |
+| noise | at most 25 | 19.371 | nV/rtHz | ss_hot | extracted |
+| noise_x | at most 25 | 14.241 | nV/rtHz | ss_hot | extracted |
+| ratio | 3.92 to 4.08 | 3.9835 |  | ss_hot | extracted |
+| ratio_x | 3.92 to 4.08 | 3.9962 |  | ss_hot | extracted |
+| offset | -10 to 10 | -3.5396 | % | tt, 3 sigma of 20 seeds | extracted |
+| offset_x | -10 to 10 | -3.5405 | % of range-x FS | tt, 3 sigma of 20 seeds | extracted |
+| settle_hi, settle_lo, settle_x | at most 2 | 1.4725 | ms | ss_cold | extracted |
+| idd | at most 2.4 | 1.9502 | mA | tt | extracted |
+| model_gain | -2 to 2 | -0.5543 | % | ss_hot, range x | model against the extracted channel |
+| pm_hi | at least 50 | 84.21 | deg | ss_cold | extracted blocks as load |
+| pm_lo | at least 50 | 73.58 | deg | ss_cold | extracted blocks as load |
+| pm_x | at least 50 | 77.08 | deg | ss_cold | extracted blocks as load |
+| pm_cm | at least 50 | 61.52 | deg | ff_hot | extracted blocks as load |
 | pm_lpf | at least 50 | 75.2 | deg | ss_cold | extracted |
-| pm_servo | at least 50 | 83.6 | deg | ff_hot | extracted blocks as load |
-| startup | at most 20 | 6.25 | us | ss_hot | extracted |
-| function_typ | 0.96 to 1.44 | 1.085 | V | tt | extracted |
-| function_all | 0.5 to 2 | 0.668 | V | ss_hot, with the demod runs below | extracted |
-| nl_hi_stretch, nl_lo_stretch, nl_x_stretch | at most 0.5 | 0.131 | % | ss_cold, with the demod runs below | extracted (stretch, met) |
-| noise_stretch | at most 15 | 19.4 | nV/rtHz | ss_hot | extracted (stretch, missed) |
-| noise_x_stretch | at most 15 | 14.2 | nV/rtHz | ss_hot | extracted (stretch, met) |
-| edge | at most 5 | 0.804 | % | ss_cold, with the demod runs below | extracted |
-| excitation | 0.998 to 1.002 | 1.0005 | V | every corner, with the demod runs below | bench |
-| steer | at most 0.45 | 0.287 |  | ss_cold | extracted |
-| steer_typ | at most 0.3 | 0.228 |  | tt | extracted |
-| tail_headroom | at least 1.414 | 2.089 |  | ss_hot | extracted |
-| ratio_pga | 3.92 to 4.08 | 3.991 |  | ss_hot | schematic (amplifier alone) |
-| ratio_mismatch | 3.92 to 4.08 | 3.969 |  | ss_hot, 3 sigma of 20 seeds | schematic (amplifier alone) |
-| ratio_x_pga | 3.92 to 4.08 | 3.997 |  | ss_hot | schematic (amplifier alone) |
-| ratio_x_mismatch | 3.92 to 4.08 | 3.986 |  | ss_cold, 3 sigma of 20 seeds | extracted, at the filter's input |
-| a0 | at least 90 | 91.2 | dB | ff_hot, range lo | extracted blocks as load |
-| gbw_x | at least 140 | 150.8 | MHz | ss_hot | extracted blocks as load |
-| out_swing | at least 2.8 | 2.953 | V | ss_hot | extracted filter alone |
-| tau | at most 0.43 | 0.317 | ms | ss_cold | extracted filter alone |
-| offset_corners | -10 to 10 | -6.66 | % | ss_hot, 3 sigma of 20 seeds | extracted |
-| range_change | at most 2 | 1.826 | ms | ss_cold | extracted |
-| powerup_x | at most 2 | 1.538 | ms | ss_cold | extracted |
-| rejection_hi | at least 40 | 44.3 | dB | ss_hot | extracted |
-| rejection_lo | at least 40 | 50.3 | dB | ff_hot | extracted |
-| rejection_x | at least 40 | 44.2 | dB | ss_hot | extracted |
-| trim_span | at least 16 | 16.04 | deg | ff_hot | extracted blocks as load |
-| trim_step | at most 0.8 | 0.797 | deg | ss_hot | extracted blocks as load |
-| trim_monotonic | at least 0.1 | 0.489 | deg | ff_hot | extracted blocks as load |
+| pm_servo | at least 50 | 83.58 | deg | ff_hot | extracted blocks as load |
+| startup | at most 20 | 6.248 | us | ss_hot | extracted |
+| function_typ | 0.96 to 1.44 | 1.0855 | V | tt | extracted |
+| function_all | 0.5 to 2 | 0.6681 | V | ss_hot | extracted |
+| nl_hi_stretch, nl_lo_stretch, nl_x_stretch | at most 0.5 | 0.1314 | % | ss_cold | extracted (stretch, met) |
+| noise_stretch | at most 15 | 19.371 | nV/rtHz | ss_hot | extracted (stretch, missed) |
+| noise_x_stretch | at most 15 | 14.241 | nV/rtHz | ss_hot | extracted (stretch, met) |
+| edge | at most 5 | 0.803 | % | ss_cold | extracted |
+| excitation | 0.998 to 1.002 | 1.0005 | V | ss_cold | bench |
+| steer | at most 0.45 | 0.2872 |  | ss_cold | extracted |
+| steer_typ | at most 0.3 | 0.2278 |  | tt | extracted |
+| tail_headroom | at least 1.414 | 2.0888 |  | ss_hot | extracted |
+| ratio_pga | 3.92 to 4.08 | 3.9913 |  | ss_hot | schematic (amplifier alone) |
+| ratio_mismatch | 3.92 to 4.08 | 3.9687 |  | ss_hot, 3 sigma of 20 seeds | schematic (amplifier alone) |
+| ratio_x_pga | 3.92 to 4.08 | 3.9967 |  | ss_hot | schematic (amplifier alone) |
+| ratio_x_mismatch | 3.92 to 4.08 | 3.9864 |  | ss_cold, 3 sigma of 20 seeds | extracted, at the filter's input |
+| a0 | at least 90 | 91.23 | dB | ff_hot, range lo | extracted blocks as load |
+| gbw_x | at least 140 | 150.77 | MHz | ss_hot | extracted blocks as load |
+| out_swing | at least 2.8 | 2.9529 | V | ss_hot | extracted filter alone |
+| tau | at most 0.43 | 0.31734 | ms | ss_cold | extracted filter alone |
+| offset_corners | -10 to 10 | -6.6537 | % | ss_hot, 3 sigma of 20 seeds | extracted |
+| range_change | at most 2 | 1.8256 | ms | ss_cold | extracted |
+| powerup_x | at most 2 | 1.5361 | ms | ss_cold | extracted |
+| rejection_hi | at least 40 | 44.53 | dB | ss_hot | extracted |
+| rejection_lo | at least 40 | 50.62 | dB | ff_hot | extracted |
+| rejection_x | at least 40 | 43.9 | dB | ss_hot | extracted |
+| trim_span | at least 16 | 16.044 | deg | ff_hot | extracted blocks as load |
+| trim_step | at most 0.8 | 0.7972 | deg | ss_hot | extracted blocks as load |
+| trim_monotonic | at least 0.1 | 0.4894 | deg | ff_hot | extracted blocks as load |
 | trim_plate_low, trim_plate_high | -0.3 V to 3.0 V | -0.047 to 1.986 | V | ff_hot, ss_cold | extracted blocks as load |
-| core_nl | at most 0.65 | 0.116 | % | ss_cold | extracted core alone, rc |
-| core_balance | -23 to 23 | 1.37 | uV | ss_hot | extracted core alone, rc |
+| core_nl | at most 0.65 | 0.1164 | % | ss_cold | extracted core alone, rc |
+| core_balance | -23 to 23 | 1.3686 | uV | ss_hot | extracted core alone, rc |
 | model_gbw | 25 to 130 | 42.3 to 64.3 | MHz | ss_hot, ff_hot | model fitted on the amplifier's schematic |
-| model_vdd | -2 to 2 | -0.61 | % | ss_hot | model against the extracted channel |
-| model_phase | -1 to 1 | 0.30 | deg | ss_hot | model against the extracted channel |
-| model_balance | at most 500,000 | 25,016 | steps | every corner | model |
-
-The demod rows combine the `.ci/run` at tt and ss_hot with `signoff sim
-signoff/kindemod.toml demod --corner C` at ss_cold and ff_hot on commit f19b696,
-one corner a run: at ss_cold NL 0.131% in every range, ratio 3.988, ratio_x
-3.999, span 1.419 V, edge 0.804% and excitation 1.0005 V; at ff_hot NL 0.044%,
-ratio 3.991, ratio_x 3.997, span 0.723 V, edge 0.278% and excitation 1.000 V.
-Every demod row is met there (function_typ, a tt row, is judged at tt alone).
+| model_vdd | -2 to 2 | -0.6196 | % | ss_hot | model against the extracted channel |
+| model_phase | -1 to 1 | 0.299 | deg | ss_hot | model against the extracted channel |
+| model_balance | at most 500,000 | 25016 | steps | every corner | model |
 
 The rows from edge on are the project's own. Noise is a `.noise` estimate at
 OUT - REF with the carrier and excitation held at their peak, because ngspice has
@@ -129,6 +116,30 @@ tt) and two trim bits swapped on one side (trim_monotonic), and in the core a
 layout slip that LVS catches.
 
 ![Demodulated transfer curve at tt](doc/demod_tt.png)
+
+### Sign-off time
+
+The CPU of `make test` is GNU time's user plus system time of the whole run,
+which counts every child. Each run below was made on a fresh clone on the same
+machine of 8 cores in one session (2026-12-25 and 26). The first run of commit
+389b361 had up to three single-bench simulations at nice 19 beside it, and the
+others ran alone. The same commit read 12% apart in two runs, so the ratio is
+given for each pair.
+
+| run | CPU | wall | longest ngspice run |
+|---|---|---|---|
+| `make test`, commit 389b361, first | 20,220 s | 58.9 min | demod at ss_cold, 938 s |
+| `make test`, commit 389b361, alone | 22,702 s | 51.1 min | demod at ss_cold, 1,033 s |
+| `.ci/run`, commit dda05f3 | 8,936 s | 22.0 min | coretran at ss_cold, 199 s |
+| `make test`, commit dda05f3 | 9,636 s | 23.3 min | range at ss_cold, 224 s |
+
+Against the run of 389b361 alone, the two runs of dda05f3 take 39.4% and
+42.4% of its CPU, against the first 44.2% and 47.7%, and on the means of both
+pairs 43.3%. CI's budget holds `make test` to 45% of 389b361's CPU on the same
+machine, 9,660 s here against the mean of its two runs. The longest run is a
+quarter or less of demod's at ss_cold before. `make demo` took 157 s on a fresh
+clone of dda05f3. The CPU of each bench before and after, with each changed
+figure at ss_cold, is in the failure notes.
 
 ### Crossings
 
