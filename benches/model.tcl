@@ -90,12 +90,10 @@ proc core_means {target vxcm {head {}}} {
     foreach run {1 2 3 4 5 6 7 quad_low quad_high} {
         set table [kdmeas::read_table [file join $dir ${target}_$run]]
         set times [kdmeas::column $table time]
-        if {abs([lindex $times end] - 40e-6) > 1e-12} {
-            error "model: ${target}_$run ends at [lindex $times end] s, not 40 us"
-        }
+        set t_end [kdmeas::run_end $times 40e-6 "model: ${target}_$run"]
         set name [expr {[string is integer $run] ? "mean_$run" : $run}]
         dict set values $name [kdmeas::cycle_average $times [kdmeas::column $table output] \
-            [lindex $times end] 20e-6 1]
+            $t_end 20e-6 1]
     }
     return $values
 }
@@ -195,13 +193,11 @@ proc swing {target settings kind {head {}} {pooled {}}} {
     set table [kdmeas::read_table [file join $dir $target.dat]]
     set times [kdmeas::column $table time]
     set values [kdmeas::column $table reading]
-    if {abs([lindex $times end] - 1e-3) > 1e-9} {
-        error "model: $target ends at [lindex $times end] s, not 1 ms"
-    }
+    set t_end [kdmeas::run_end $times 1e-3 "model: $target"]
 
     set period [expr {1.0 / $fc}]
     set low [kdmeas::approach $times $values 0.5e-3 $period 5]
-    set high [kdmeas::approach $times $values [lindex $times end] $period 5]
+    set high [kdmeas::approach $times $values $t_end $period 5]
     set ratio [kdmeas::pole_ratio [concat [list $low $high] $pooled]]
     set change [expr {[kdmeas::pole_final $high $ratio] - [kdmeas::pole_final $low $ratio]}]
     return [list $change [list $low $high]]

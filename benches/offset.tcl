@@ -25,11 +25,9 @@ foreach range $argv {
     set table [kdmeas::read_table [file join $env(SIGNOFF_DIR) $file]]
     set times [kdmeas::column $table time]
     set values [kdmeas::column $table reading]
-    if {abs([lindex $times end] - $t_end) > 1e-9} {
-        error "offset: range $range's run ends at [lindex $times end] s, not $t_end s"
-    }
+    set t_last [kdmeas::run_end $times $t_end "offset: range $range's run"]
 
-    set rising [kdmeas::approach $times $values [lindex $times end] $period 5]
+    set rising [kdmeas::approach $times $values $t_last $period 5]
     set ratio [kdmeas::pole_ratio [list $rising]]
     set balanced [kdmeas::pole_final [kdmeas::approach $times $values $t_step $period 10] \
         [expr {$ratio ** 2}]]

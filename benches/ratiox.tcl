@@ -11,11 +11,9 @@ foreach range {hi x} {
     set table [kdmeas::read_table [file join $env(SIGNOFF_DIR) ratiox_$range.dat]]
     set times [kdmeas::column $table time]
     set values [kdmeas::column $table core]
-    if {abs([lindex $times end] - 80e-6) > 1e-12} {
-        error "ratiox: range $range's run ends at [lindex $times end] s, not 80 us"
-    }
+    set t_end [kdmeas::run_end $times 80e-6 "ratiox: range $range's run"]
     set high [kdmeas::cycle_average $times $values 40e-6 $period 1]
-    set low [kdmeas::cycle_average $times $values [lindex $times end] $period 1]
+    set low [kdmeas::cycle_average $times $values $t_end $period 1]
     set gain($range) [expr {($high - $low) / (1.5 * [dict get $full_scale $range])}]
     if {$gain($range) <= 0} {
         error "ratiox: range $range's core output does not follow the imbalance ($low to $high V)"

@@ -29,10 +29,7 @@ proc measure {range code} {
     set table [kdmeas::read_table [file join $dir $target.dat]]
     set times [kdmeas::column $table time]
     set values [kdmeas::column $table core]
-    set t_end [lindex $times end]
-    if {abs($t_end - 160e-6) > 1e-12} {
-        error "trim: $target ends at $t_end s, not 160 us"
-    }
+    set t_end [kdmeas::run_end $times 160e-6 "trim: $target"]
     set means {}
     foreach level_end [list 40e-6 80e-6 120e-6 $t_end] {
         lappend means [kdmeas::cycle_average $times $values $level_end 20e-6 1]

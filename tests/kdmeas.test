@@ -337,4 +337,17 @@ test nearest-3 {nothing to choose from, or a garbled angle, fails} -body {
     list [catch {kdmeas::nearest {} 1.0}] [catch {kdmeas::nearest {0 x 2} 1.0}]
 } -result {1 1}
 
+test run_end-1 {a run that ends at t_end gives its end time} -body {
+    kdmeas::run_end {0 4e-05 8e-05} 80e-6 "bench: run"
+} -result 8e-05
+
+test run_end-2 {a run that ends early or late fails, and names the run} -body {
+    list [catch {kdmeas::run_end {0 4e-05 7e-05} 80e-6 "bench: run"} early] $early \
+        [catch {kdmeas::run_end {0 4e-05 9e-05} 80e-6 "bench: run"}]
+} -result {1 {bench: run ends at 7e-05 s, not 80e-6 s} 1}
+
+test run_end-3 {an empty or garbled time axis fails} -body {
+    list [catch {kdmeas::run_end {} 80e-6 run}] [catch {kdmeas::run_end {0 x} 80e-6 run}]
+} -result {1 1}
+
 cleanupTests

@@ -6,7 +6,8 @@ package provide kdmeas 1.0
 namespace eval kdmeas {
     namespace export read_text read_table column cycle_average cycle_means linfit \
         nonlinearity_pct last_exit settle_time worst least read_loop phase_margin \
-        read_noise_parts quadrature nearest mean_settling approach pole_ratio pole_final
+        read_noise_parts quadrature nearest mean_settling approach pole_ratio pole_final \
+        run_end
 }
 
 # a whole text file, or an error that names what was missing
@@ -326,6 +327,16 @@ proc kdmeas::mean_settling {times values t_step t_end period final band} {
         }
     }
     return [settle_time $kept_times $kept_means $t_step $final $band]
+}
+
+# The end time of a run that must end at t_end, to a part in 1e9, or an error
+# that names the run (what)
+proc kdmeas::run_end {times t_end what} {
+    set last [lindex $times end]
+    if {![string is double -strict $last] || abs($last - $t_end) > 1e-9 * abs($t_end)} {
+        error "$what ends at $last s, not $t_end s"
+    }
+    return $last
 }
 
 # the largest of a list
