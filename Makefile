@@ -174,7 +174,6 @@ rules: $(foreach block,$(DRAWN),build/$(block)/$(block).gds)
 	exit $$failed
 
 # block layouts from their Magic scripts; a failed run leaves no GDS behind
-
 layout: $(foreach block,$(DRAWN),build/$(block)/$(block).gds)
 
 define magic_layout
